@@ -1,0 +1,69 @@
+Tolvex full-scale step, 0 to 255 and back
+
+.include $ROOT/cells/tolvex_top.spice
+.include $ROOT/benches/stimulus/step.inc
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+iref avdd iref 100u
+vtest test_drive 0 0
+rten test_drive ten 100
+rtsel0 test_drive tsel0 100
+rtsel1 test_drive tsel1 100
+rtsel2 test_drive tsel2 100
+rtsel3 test_drive tsel3 100
+rtsel4 test_drive tsel4 100
+rtsel5 test_drive tsel5 100
+rtsel6 test_drive tsel6 100
+rtsel7 test_drive tsel7 100
+rtsel8 test_drive tsel8 100
+rtsel9 test_drive tsel9 100
+rtsel10 test_drive tsel10 100
+rtsel11 test_drive tsel11 100
+vtpad tpad_drive 0 {vdd - 0.24}
+rtpad tpad_drive tpad 50
+
+xdut d0 d1 d2 d3 d4 d5 d6 d7 clk ten tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 tsel8 tsel9 tsel10 tsel11
++ iref outp outn tpad avdd dvdd 0 tolvex_top
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* the settled outputs at each final code, then back to code 0 for the transient
+op
+let final_low = v(outn) - v(outp)
+print final_low
+let level = v(dvdd)
+alter vd0 dc = $&level
+alter vd1 dc = $&level
+alter vd2 dc = $&level
+alter vd3 dc = $&level
+alter vd4 dc = $&level
+alter vd5 dc = $&level
+alter vd6 dc = $&level
+alter vd7 dc = $&level
+op
+let final_high = v(outn) - v(outp)
+print final_high
+alter vd0 dc = 0
+alter vd1 dc = 0
+alter vd2 dc = 0
+alter vd3 dc = 0
+alter vd4 dc = 0
+alter vd5 dc = 0
+alter vd6 dc = 0
+alter vd7 dc = 0
+
+save v(clk) v(outp) v(outn) v(xdut.s0) v(xdut.sb0) v(xdut.xcore.vsh)
+tran 20p 44n
+let clk = v(clk)
+let vdiff = v(outn) - v(outp)
+let s0 = v(xdut.s0)
+let sb0 = v(xdut.sb0)
+let vsh = v(xdut.xcore.vsh)
+wrdata step.dat clk vdiff s0 sb0 vsh
+.endc
+.end

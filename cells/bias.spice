@@ -1,0 +1,61 @@
+.subckt bias iref vbn vbc vbt vlo vsh vls vsl avdd vss
+
+* unit geometry, the only place it is written
+.param wsrc=6u lsrc=4.5u ngsrc=5 wcas=3u lcas=1u ngcas=5 wsw=1u lsw=0.45u
+
+* reference stack, 100 uA is 12.75 units
+XSWR iref iref vbn vss sg13_hv_nmos w={12.75*wsw} l={lsw} ng=13 $ switch replica, keeps the pin near vsh
+XM1R vbn vbc refmid vss sg13_hv_nmos w={12.75*wcas} l={lcas} ng={13*ngcas} $ replica of M1
+XM0R refmid vbn vss vss sg13_hv_nmos w={12.75*wsrc} l={lsrc} ng={13*ngsrc} $ replica of M0, gate on the cascode drain
+XCBN vbn vss cap_cmim w=40u l=40u $ 2.4 pF beside the array gates
+
+* pmos mirror
+XM0P pgate vbn vss vss sg13_hv_nmos w={wsrc} l={lsrc} ng={ngsrc} m=4 $ 4 units, 31.4 uA, no cascode so vbn alone starts it
+XPD pgate pgate avdd avdd sg13_hv_pmos w=8u l=2u $ long for matching, 1.1 V source-gate
+XCPG pgate avdd cap_cmim w=30u l=30u $ holds the sources against avdd steps
+
+* cascode gate, vbc - vgs(M1) = 0.55 V on M0
+XPC vbc pgate avdd avdd sg13_hv_pmos w=8u l=2u
+XM1C vbc vbc cbot vss sg13_hv_nmos w={wcas} l={lcas} ng={ngcas} m=4 $ M1 at unit density
+XRC cbot vss vss rppd w=0.5u l=34u $ 17.5 kohm
+XCBC vbc vss cap_cmim w=40u l=40u
+
+* switch level reference, a replica of the on switch above its common node
+XPS shref pgate avdd avdd sg13_hv_pmos w=8u l=2u m=2
+XSWS shref shref cmref vss sg13_hv_nmos w={8*wsw} l={lsw} ng=8 $ 8 units, what XPS and XPT bring less what XPG takes
+XROF cmref casref vss rppd w=2u l=7u $ 1 kohm lifts the common node by 60 mV
+XM1S casref vbc srcs vss sg13_hv_nmos w={wcas} l={lcas} ng={ngcas} m=8
+XM0S srcs casref vss vss sg13_hv_nmos w={wsrc} l={lsrc} ng={ngsrc} m=8
+
+* top cascode gate, 0.4 V above the switch level
+XPT vbt pgate avdd avdd sg13_hv_pmos w=8u l=2u
+XRT vbt shref vss rppd w=0.5u l=25u $ 12.7 kohm
+XCBT vbt vss cap_cmim w=80u l=80u $ 9.6 pF against top cascode gate kicks
+
+* off cascode level
+XPL vlo pgate avdd avdd sg13_hv_pmos w=8u l=2u $ L 2u, sees 3.1 V at avdd 3.6 V
+XRL vlo vss vss rppd w=0.5u l=31u $ 16 kohm, 0.5 V
+XCLO vlo vss cap_cmim w=30u l=30u
+
+* follower gates, vsh - vsg and 0.6 V lower
+XPG vgsh vgsh shref shref sg13_hv_pmos w=20u l=0.45u ng=2 $ follower unit, same density as the followers
+XRSL vgsh vgsl vss rppd w=0.5u l=37u $ 19 kohm, sets vsh - vsl
+XM0D vgsl vbn vss vss sg13_hv_nmos w={wsrc} l={lsrc} ng={ngsrc} m=4 $ no cascode, its drain sits near 0.6 V
+XCGH vgsh vss cap_cmim w=60u l=60u
+XCGL vgsl vss cap_cmim w=60u l=60u
+
+* vsh follower, 0.69 mA
+XPUH vsh pgate avdd avdd sg13_hv_pmos w=8u l=2u m=22 $ pull-up at about 4 times the worst average draw
+XFH vss vgsh vsh vsh sg13_hv_pmos w=20u l=0.45u ng=2 m=22 $ 5.7 mS, so 175 ohm at the rail
+XCSH vsh vss cap_cmim w=258u l=258u $ 100 pF, a full-scale step droops it 7 mV and the recovery is slow
+
+* vls follower, 1.26 mA
+XPUS vls pgate avdd avdd sg13_hv_pmos w=8u l=2u m=40 $ twice the 0.6 mA that the cross-coupled stages draw at full toggle rate
+XFS vss vgsh vls vls sg13_hv_pmos w=20u l=0.45u ng=2 m=40
+XCLS vls vss cap_cmim w=140u l=140u $ 30 pF
+
+* vsl follower, 0.44 mA, sinks the gate charge
+XPUL vsl pgate avdd avdd sg13_hv_pmos w=8u l=2u m=14
+XFL vss vgsl vsl vsl sg13_hv_pmos w=20u l=0.45u ng=2 m=14
+XCSL vsl vss cap_cmim w=200u l=200u $ 60 pF
+.ends bias

@@ -1,0 +1,33 @@
+* m is a parameter passed to every device, because ngspice drops its own
+* instance multiplier when this file is included twice
+.subckt dac_unit bp bn outp outn s sb vbn vbc vbt gn vss m=1
+
+* main source and cascode
+XM0  na   vbn vss vss sg13_hv_nmos w=6u   l=4.5u ng=5 m={m} $ 27 um2 for matching, five fingers of mc0
+XM1  nc   vbc na  vss sg13_hv_nmos w=3u   l=1u   ng=5 m={m} $ short l keeps vdsat near 0.2 V
+
+* complementary source and cascode
+XMC0 nca  vbn vss vss sg13_hv_nmos w=1.2u l=4.5u ng=1 m={m} $ one fifth of m0, same length
+XMC1 ncc  vbc nca vss sg13_hv_nmos w=0.6u l=1u   ng=1 m={m} $ one fifth of m1
+
+* switches
+XSA  bp   s   nc  vss sg13_hv_nmos w=1u   l=0.45u ng=2 m={m} $ moderate inversion, drain shared on the branch
+XSB  bn   sb  nc  vss sg13_hv_nmos w=1u   l=0.45u ng=2 m={m} $ as sa
+XSCA bn   s   ncc vss sg13_hv_nmos w=0.2u l=0.45u ng=1 m={m} $ one fifth of sa, same current density
+XSCB bp   sb  ncc vss sg13_hv_nmos w=0.2u l=0.45u ng=1 m={m} $ as sca
+
+* top cascodes
+XTP  outp vbt bp  vss sg13_hv_nmos w=1u   l=0.45u ng=1 m={m} $ near weak inversion at 1.57 uA for gm
+XTN  outn gn  bn  vss sg13_hv_nmos w=1u   l=0.45u ng=1 m={m} $ as tp
+
+* wire loads per unit
+Xwbp  bp   vss cparasitic c={2f*m}   $ branch strap, 20 um of metal2
+Xwbn  bn   vss cparasitic c={2f*m}
+Xwnc  nc   vss cparasitic c={1f*m}   $ common node strap, 10 um
+Xwncc ncc  vss cparasitic c={1f*m}
+Xws   s    vss cparasitic c={1.5f*m} $ switch gate line, 15 um
+Xwsb  sb   vss cparasitic c={1.5f*m}
+Xwop  outp vss cparasitic c={0.6f*m} $ share of the column bus, 20 um of metal4
+Xwon  outn vss cparasitic c={0.6f*m}
+
+.ends dac_unit

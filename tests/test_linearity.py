@@ -1,0 +1,57 @@
+import numpy as np
+import pytest
+
+from tolvex import MeasurementError, NoValue
+from tolvex.linearity import dnl_inl, worst
+
+
+def ramp(step=2.51e-3, count=256):
+    return -0.32 + step * np.arange(count)
+
+
+def test_ideal_ramp_is_linear():
+    dnl, inl = dnl_inl(ramp())
+    assert np.max(np.abs(dnl)) < 1e-9 and np.max(np.abs(inl)) < 1e-9
+
+
+def test_one_wide_step():
+    levels = ramp()
+    levels[128:] += 2.51e-3
+    dnl, inl = dnl_inl(levels)
+    # the end-point LSB grows by 1/255
+    assert dnl[127] == pytest.approx(2 * 255 / 256 - 1, rel=1e-9)
+    assert worst(dnl) == (pytest.approx(dnl[127]), 127)
+    assert worst(inl) == (pytest.approx(-127 / 256, rel=1e-6), 127)
+    assert inl[128] == pytest.approx(127 / 256, rel=1e-6)
+
+
+def test_falling_output_gives_the_same_figures():
+    levels = ramp()
+    levels[100] += 1e-3
+    rising = dnl_inl(levels)
+    falling = dnl_inl(-levels)
+    assert np.allclose(rising[0], falling[0]) and np.allclose(rising[1], falling[1])
+
+
+def test_worst_takes_magnitude_in_either_order():
+    assert worst([0.3, -0.4]) == (-0.4, 1)
+    assert worst([-0.4, 0.3]) == (-0.4, 0)
+    assert worst([0.2, -0.1, 0.25]) == (0.25, 2)
+
+
+def test_missing_code_halves_nothing_silently():
+    levels = ramp()
+    levels[50] = levels[49]
+    dnl, _ = dnl_inl(levels)
+    assert dnl[49] == pytest.approx(-1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("levels", [[], [1.0, 2.0], [0.0, np.nan, 1.0], [[0.0, 1.0], [2.0, 3.0]]])
+def test_bad_sweeps_fail(levels):
+    with pytest.raises(MeasurementError):
+        dnl_inl(levels)
+
+
+def test_flat_sweep_has_no_value():
+    with pytest.raises(NoValue):
+        dnl_inl(np.ones(256))

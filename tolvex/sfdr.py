@@ -1,0 +1,103 @@
+"""SFDR at 60.5 MHz: a transistor transient of the whole converter, sampled 3.5 ns after each edge."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasurementError, run, stimulus
+from .function import SAMPLE_DELAY, sample_times
+from .spectrum import best_phase, sfdr_dbc, tone_codes
+from .waves import read_table
+
+CYCLES = 31
+LENGTH = 128
+WARM_UP = 4
+IDEAL_TARGET = 60.0
+ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector")
+
+DECK = """* sfdr at {corner}
+.include {header}
+.include {netlist}
+.include {root}/cells/tolvex_top.spice
+{sources}
+vavdd avdd 0 {{vdd}}
+vdvdd dvdd 0 {{dvdd}}
+iref avdd iref 100u
+vtest test_drive 0 0
+rten test_drive ten 100
+{tsel}
+vtpad tpad_drive 0 {{vdd - 0.24}}
+rtpad tpad_drive tpad 50
+xdut d0 d1 d2 d3 d4 d5 d6 d7 clk ten {tsel_pins} iref outp outn tpad avdd dvdd 0 tolvex_top
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+.control
+set wr_vecnames
+set wr_singlescale
+save v(clk) v(outp) v(outn) i(vavdd) i(vdvdd) v(avdd) v(dvdd)
+tran 100p {stop:.6g}
+let clk = v(clk)
+let vdiff = v(outn) - v(outp)
+let power = -v(avdd) * i(vavdd) - v(dvdd) * i(vdvdd)
+wrdata sfdr.dat clk vdiff power
+quit
+.endc
+.end
+"""
+
+
+def tone_record(phase):
+    """WARM_UP periods of the tone's tail, then one whole record."""
+    record = tone_codes(CYCLES, LENGTH, phase)
+    return [int(record[(index - WARM_UP) % LENGTH]) for index in range(WARM_UP + LENGTH)]
+
+
+def deck(codes, environment):
+    tsel = "\n".join(f"rtsel{segment} test_drive tsel{segment} 100" for segment in range(stimulus.SEGMENTS))
+    pins = " ".join(f"tsel{segment}" for segment in range(stimulus.SEGMENTS))
+    stop = stimulus.rising_edge(len(codes) - 1) + SAMPLE_DELAY + 0.5e-9
+    return DECK.format(corner=environment.get("SIGNOFF_CORNER", "tt"), header=environment["SIGNOFF_HEADER"],
+                       netlist=environment["SIGNOFF_NETLIST"], root=Path.cwd(), sources=stimulus.include(codes, "tone codes"),
+                       tsel=tsel, tsel_pins=pins, stop=stop)
+
+
+def simulate(text, folder):
+    path = folder / "sfdr.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "sfdr.log").write_text(log)
+    if done.returncode or ERRORS.search(log):
+        first = ERRORS.search(log)
+        raise MeasurementError(f"ngspice failed ({first[0] if first else f'exit {done.returncode}'}); see {folder / 'sfdr.log'}")
+    return read_table(folder / "sfdr.dat")
+
+
+def main():
+    environment = os.environ
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not environment.get(name):
+            raise MeasurementError(f"{name} is not set")
+    folder = Path(environment["SIGNOFF_DIR"])
+    phase, ideal = best_phase(CYCLES, LENGTH, IDEAL_TARGET)
+    codes = tone_record(phase)
+    table = simulate(deck(codes, environment), folder)
+    half = float(environment.get("SIGNOFF_DVDD", "1.2")) / 2
+    instants = sample_times(table["time"], table["clk"], half, len(codes), stimulus.rising_edge(0))[WARM_UP:]
+    if instants[-1] > table["time"][-1]:
+        raise MeasurementError("the transient ends before the last sample")
+    samples = np.interp(instants, table["time"], table["vdiff"])
+    start, stop = instants[0] - stimulus.PERIOD, instants[-1]
+    window = (table["time"] >= start) & (table["time"] <= stop)
+    power = np.trapezoid(table["power"][window], table["time"][window]) / (table["time"][window][-1] - table["time"][window][0])
+    print(f"transistor_dbc = {sfdr_dbc(samples, CYCLES):.6g}")
+    print(f"ideal_dbc = {ideal:.6g}")
+    print(f"power_mw = {power * 1e3:.6g}")
+    print(f"tone_phase_rad = {phase:.6g}")
+
+
+if __name__ == "__main__":
+    run(main, "sfdr", ["transistor_dbc", "power_mw"])
