@@ -46,7 +46,7 @@ that test or run exists in this project now.
        spread held at 1.4 % where gm/I is highest, headroom rechecked at
        slow_hot.
      - rows dnl and inl at four corners with 10 samples
-     - yes
+     - bench only: the sweep runs as make linearity, outside CI
    * - 4
      - The settling budget left out the branch-node pole at complementary
        current and took the latch path too short, so the margin to 3.5 ns is

@@ -23,7 +23,30 @@ Every figure below comes from the schematic (no block is drawn yet), simulated b
 at the corner named, with the kit's typical models and passives at tt. The linearity figures come from
 `make linearity` at tt. Limits are the specification's.
 
-RESULTS_TABLE
+| Row | Specification's limit | tt | slow_cold | slow_hot | fast_cold | Status |
+|---|---|---|---|---|---|---|
+| function_typ, error against the line through codes 0 and 255 | at most 1 LSB | 0.070 | | | | met |
+| function, the same at every corner | at most 1 LSB | 0.070 | 0.065 | 0.076 | 0.073 | met |
+| settling, full-scale step to 0.5 LSB from the clk edge | at most 3.5 ns | 1.89 | 2.07 | 2.49 | 1.51 | met |
+| zout, output impedance spread at 50 MHz, loads removed | at most 15 % | 0.88 | 0.88 | 1.39 | 0.72 | met |
+| testmux, pad current against the TN current, worst segment | at most 1 % | 0.090 | 0.103 | 0.094 | 0.067 | met |
+| sfdr, 60.5 MHz, 31 cycles in 128 samples | at least 48 dBc | 61.29 | 61.30 | 61.28 | 61.30 | met |
+| power, both supplies, 60.5 MHz full-scale tone | at most 22 mW | 17.24 | (15.58) | (15.53) | (18.97) | met at tt |
+| dnl, DC sweep, unmerged array with mismatch | at most 0.5 LSB | 0.060 | | | | open, outside CI |
+| inl, the same sweep, end-point fit | at most 1.0 LSB | 0.110 | | | | open, outside CI |
+| model_agreement, model against transistors | at most 3 dB | | | | | open, no model |
+| logic_bench, logic_reset, flow_drc, flow_setup, flow_hold | 0, 0, 0, 0 ns, 0 ns | | | | | open, no sequencer |
+| sfdr124 and comp_benefit (stretch) | 55 dBc, 8 dB | | | | | no model |
+
+The ideal record at the sfdr bench's fixed tone phase gives 61.32 dBc (ideal_dbc), so the transistor figures sit
+within 0.04 dB of quantisation. Power at the other corners is printed for information. The step bench splits the
+settling at tt into 0.55 ns from the clk edge to the crossing of the t0 switch gates and 1.34 ns from there to
+0.5 LSB, with a vsh droop of 14.1 mV. The function span at tt is 640.3 mV against 640 mV nominal.
+
+The dnl and inl figures are one mismatch sample (seed 1 of `make linearity LINEARITY_SAMPLES=2`, tt, schematic). The
+sweep needs gmin stepping wherever Newton cannot cross a level-shifter flip in one step, so a sample takes 16 to 90
+minutes, and the 40 runs that the rows ask for (10 samples at 4 corners) do not fit CI. The rows stay open in
+signoff/pending until the sweep is fast enough to run there.
 
 The CI run of this state took CI_MINUTES minutes of wall time on 8 cores (`.ci/run` in a fresh clone).
 
@@ -72,7 +95,7 @@ before the next rising edge at the pins (1.33 ns of setup margin at slow_cold in
 | `make` | regenerates the stimulus files and the unmerged array from their generators |
 | `make sim` | runs the typical corner of every row bench and prints the results table |
 | `make test` | unit tests, a check that generated files are current, and `signoff run` on each configuration |
-| `make linearity` | the DC code sweep of the unmerged array with mismatch, 10 samples at tt (about 50 minutes a sample) |
+| `make linearity` | the DC code sweep of the unmerged array with mismatch, 10 samples at tt (16 to 90 minutes a sample) |
 
 The tools come with the design machine: ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT and
 signoff. Python 3 with NumPy runs the measurement code, and pytest its tests.
