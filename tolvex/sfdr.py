@@ -22,15 +22,8 @@ DECK = """* sfdr at {corner}
 .include {header}
 .include {netlist}
 .include {root}/cells/tolvex_top.spice
+.include {root}/benches/normal_mode.inc
 {sources}
-vavdd avdd 0 {{vdd}}
-vdvdd dvdd 0 {{dvdd}}
-iref avdd iref 100u
-vtest test_drive 0 0
-rten test_drive ten 100
-{tsel}
-vtpad tpad_drive 0 {{vdd - 0.24}}
-rtpad tpad_drive tpad 50
 xdut d0 d1 d2 d3 d4 d5 d6 d7 clk ten {tsel_pins} iref outp outn tpad avdd dvdd 0 tolvex_top
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
@@ -56,12 +49,11 @@ def tone_record(phase):
 
 
 def deck(codes, environment):
-    tsel = "\n".join(f"rtsel{segment} test_drive tsel{segment} 100" for segment in range(stimulus.SEGMENTS))
     pins = " ".join(f"tsel{segment}" for segment in range(stimulus.SEGMENTS))
     stop = stimulus.rising_edge(len(codes) - 1) + SAMPLE_DELAY + 0.5e-9
     return DECK.format(corner=environment.get("SIGNOFF_CORNER", "tt"), header=environment["SIGNOFF_HEADER"],
                        netlist=environment["SIGNOFF_NETLIST"], root=Path.cwd(), sources=stimulus.include(codes, "tone codes"),
-                       tsel=tsel, tsel_pins=pins, stop=stop)
+                       tsel_pins=pins, stop=stop)
 
 
 def simulate(text, folder):

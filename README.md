@@ -21,7 +21,7 @@ them.
 
 Every figure below comes from the schematic (no block is drawn yet), simulated by `signoff run signoff/tolvex.toml`
 at the corner named, with the kit's typical models and passives at tt. The linearity figures come from
-`make linearity` at tt. Limits are the specification's.
+two samples of `make linearity` at tt. Limits are the specification's.
 
 | Row | Specification's limit | tt | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
@@ -32,8 +32,8 @@ at the corner named, with the kit's typical models and passives at tt. The linea
 | testmux, pad current against the TN current, worst segment | at most 1 % | 0.090 | 0.103 | 0.094 | 0.067 | met |
 | sfdr, 60.5 MHz, 31 cycles in 128 samples | at least 48 dBc | 61.29 | 61.30 | 61.28 | 61.30 | met |
 | power, both supplies, 60.5 MHz full-scale tone | at most 22 mW | 17.24 | (15.58) | (15.53) | (18.97) | met at tt |
-| dnl, DC sweep, unmerged array with mismatch | at most 0.5 LSB | 0.060 | | | | open, outside CI |
-| inl, the same sweep, end-point fit | at most 1.0 LSB | 0.110 | | | | open, outside CI |
+| dnl, DC sweep, unmerged array with mismatch | at most 0.5 LSB | 0.111 | | | | open, outside CI |
+| inl, the same sweep, end-point fit | at most 1.0 LSB | 0.124 | | | | open, outside CI |
 | model_agreement, model against transistors | at most 3 dB | | | | | open, no model |
 | logic_bench, logic_reset, flow_drc, flow_setup, flow_hold | 0, 0, 0, 0 ns, 0 ns | | | | | open, no sequencer |
 | sfdr124 and comp_benefit (stretch) | 55 dBc, 8 dB | | | | | no model |
@@ -43,7 +43,8 @@ within 0.04 dB of quantisation. Power at the other corners is printed for inform
 settling at tt into 0.55 ns from the clk edge to the crossing of the t0 switch gates and 1.34 ns from there to
 0.5 LSB, with a vsh droop of 14.1 mV. The function span at tt is 640.3 mV against 640 mV nominal.
 
-The dnl and inl figures are one mismatch sample (seed 1 of `make linearity LINEARITY_SAMPLES=2`, tt, schematic). The
+The dnl and inl figures are the worse of two mismatch samples of the linearity deck at tt (the first two of
+`make linearity`, schematic), which gave 0.060 and 0.111 LSB of DNL and 0.110 and 0.124 LSB of INL. The
 sweep needs gmin stepping wherever Newton cannot cross a level-shifter flip in one step, so a sample takes 16 to 90
 minutes, and the 40 runs that the rows ask for (10 samples at 4 corners) do not fit CI. The rows stay open in
 signoff/pending until the sweep is fast enough to run there.
@@ -72,8 +73,9 @@ list of rows, cells and faults not met or not built yet, each with its reason. C
 
 Data is launched on the falling edge of clk and may change exactly at that edge. The decoder delays it by a delay cell
 and a buffer in each path, so that it reaches the latches only after their clock has fallen there (209 ps of margin at
-fast_cold from `signoff sim signoff/tolvex.toml decoder_tran --corner fast_cold`, schematic). It must be stable 1.2 ns
-before the next rising edge at the pins (1.33 ns of setup margin at slow_cold in the same bench).
+fast_cold from `signoff sim signoff/tolvex.toml decoder_tran --corner fast_cold`, schematic). It must then be stable
+0.9 ns before the next rising edge at the pins, because at slow_cold the decoder outputs settle 1.33 ns before the
+latch clock rises (same bench) and the latch needs 0.19 ns of setup.
 
 ## Layout of the repository
 
