@@ -2,12 +2,14 @@ Design failures
 ===============
 
 Each failure met while the first cut was built, with its cause and the fix.
-Figures are from the schematic at the corner named.
+Figures are from the schematic, simulated by
+``signoff sim signoff/tolvex.toml BENCH --corner CORNER`` with the bench and
+corner named beside them.
 
 Complementary current 6.3 % low
 -------------------------------
 A one-finger 6 um M0 against a 1.2 um MC0 gave a complementary current 6.3 %
-below one fifth at tt, because narrow devices carry less current per width.
+below one fifth (array_dc, tt), because narrow devices carry less current per width.
 M0 is now drawn as five 1.2 um fingers, and the ratio is 0.2000.
 
 Wire loads that did not follow m
@@ -25,19 +27,20 @@ as a parameter and passes it to every device.
 Main currents 1 % low from a plain replica
 ------------------------------------------
 A diode-connected M0 replica sat at Vds = Vgs (0.94 V) while M0 in the unit
-sits near 0.58 V, so the array carried 1 % less than the reference. The bias
+sits near 0.58 V, so the array carried 1 % less than the reference (array_dc, tt). The bias
 replica is cascoded like the unit.
 
 Cascode margin at slow_hot
 --------------------------
 With vbt at 2.4 V, vsh at 2.0 V and vbc 0.6 V above vbn, M1 kept only 70 mV
-above saturation at slow_hot. vbc 0.58 V above vbn and the switch level
+above saturation (array_dc, slow_hot). vbc 0.58 V above vbn and the switch level
 0.6 V higher raised it to 130 mV.
 
 Level-shifter inputs too weak
 -----------------------------
 hv NMOS inputs driven from dvdd had 0.27 V of overdrive at the slow corners,
-so the cross-coupled stage did not flip at slow_cold and took 2.25 ns at tt.
+so the cross-coupled stage did not flip at slow_cold and took 2.25 ns at tt
+(driver_tran).
 The inputs are thin-oxide NMOS under hv cascodes whose gates sit on vsl,
 which gives the hv device about 1.4 V of drive. The crossing is 0.37 ns after
 the latch clock at tt.
@@ -45,14 +48,14 @@ the latch clock at tt.
 Latch too slow
 --------------
 Latch input inverters of 0.3/0.6 um could not charge the storage node through
-the pass gate quickly, and clock to output was 0.5 ns at slow_cold. At 1/2 um
+the pass gate quickly, and clock to output was 0.5 ns at slow_cold (driver_tran). At 1/2 um
 it is 0.25 ns. The first netlist also had the pass gates' gate and source
 swapped, which let q creep for 1.5 ns.
 
 Level-shifter charge on vls
 ---------------------------
 A first stage twice its final size took 11.8 fC a unit from vls on each
-transition. A third smaller, it takes 9 fC with the same delay. Even so the
+transition (driver_tran, tt). A third smaller, it takes 9 fC with the same delay. Even so the
 stages draw 0.6 mA from vls with every segment toggling at 250 MS/s, while
 the vls follower carried 0.19 mA. The follower now carries 1.26 mA, twice the
 worst average draw.
@@ -60,14 +63,14 @@ worst average draw.
 Slow test-mode change
 ---------------------
 A long 0.3/1 um PMOS in the test mux's static shifter made a mode change take
-4.6 to 6 ns. A 0.6/0.5 um PMOS with a 4 um NMOS takes 1.6 to 2.6 ns at tt.
+4.6 to 6 ns (testmux_dc). A 0.6/0.5 um PMOS with a 4 um NMOS takes 1.6 to 2.6 ns at tt.
 
 Hold margin and delay cells
 ---------------------------
 With data launched at the falling clock edge and only a buffer after the
 gating in each path, x changed 5 ps after lclk fell at fast_cold
 (decoder_tran, hold_ns), so a register's clock-to-output delay was all the
-hold margin the user had. Eight buffers in each path gave 223 ps but added
+hold margin the user had. Eight buffers in each path gave 223 ps (decoder_tran, fast_cold) but added
 288 transistors, which cost every transient. One sg13g2_dlygate4sd3_1 and a
 buffer in each path give 209 ps at fast_cold and a setup margin of 1.33 ns at
 slow_cold.
@@ -75,7 +78,7 @@ slow_cold.
 Decoder skew
 ------------
 The three-high stacks of nor3 and nand3 set a skew of 114 ps at tt across
-the twelve outputs. Stronger gates brought it to 85 ps at tt and 154 ps at
+the twelve outputs (decoder_tran). Stronger gates brought it to 85 ps at tt and 154 ps at
 slow_cold.
 
 Operating point failing on floor()
@@ -88,7 +91,7 @@ The benches read the code 0.001 high, so floor never sits on an integer.
 Sparse solver on the unmerged array
 -----------------------------------
 With every unit its own instance the circuit has 22,700 equations, and the
-default sparse solver did not finish one operating point in 5 minutes. KLU
+default sparse solver did not finish one operating point of the linearity deck at tt in 5 minutes. KLU
 takes 34 s, and all benches use it.
 
 Time step capped by tstep
@@ -106,7 +109,7 @@ operating points.
 
 Pad leakage in test mode
 ------------------------
-At slow_hot each off test cascode leaks about 5.6 nA into tpad, so twelve
+At slow_hot each off test cascode leaks about 5.6 nA into tpad (testmux_dc), so twelve
 of them give about 67 nA against the 78 nA that 1 % of b0 allows. The
 testmux measurement takes the pad current of the all-off slot off the pad
 current of each segment's slot, as a tester does.

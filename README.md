@@ -49,7 +49,8 @@ sweep needs gmin stepping wherever Newton cannot cross a level-shifter flip in o
 minutes, and the 40 runs that the rows ask for (10 samples at 4 corners) do not fit CI. The rows stay open in
 signoff/pending until the sweep is fast enough to run there.
 
-The CI run of this state took CI_MINUTES minutes of wall time on 8 cores (`.ci/run` in a fresh clone).
+The CI run of this state took 42 minutes (2,510 s) of wall time on 8 cores (`.ci/run` in a fresh clone), of
+which the specification rows took 32 minutes and the planted fault 9. Its last line was `SIGNOFF OPEN`.
 
 ## Sign-off
 
