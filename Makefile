@@ -1,7 +1,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function step linearity zout testmux sfdr
+# every row bench of the configuration, block benches left out
+ROW_BENCHES = $(shell $(PYTHON) -c 'import tomllib; config = tomllib.load(open("signoff/tolvex.toml", "rb")); print(" ".join(bench["name"] for bench in config["bench"] if "benches/blocks/" not in bench.get("deck", "")))')
 STIMULUS := benches/stimulus/function.inc benches/stimulus/function.codes benches/stimulus/step.inc benches/stimulus/testmux.inc
 
 .PHONY: all generated check-generated sim linearity test unit signoff clean
@@ -20,9 +21,10 @@ cells/dac_array_mc.spice: tools/array_mc.py
 check-generated: generated
 	git diff --exit-code -- $(STIMULUS) cells/dac_array_mc.spice
 
+# one mismatch sample where a row has samples, so the table shows every row
 sim: generated
-	$(SIGNOFF) sim signoff/tolvex.toml $(BENCHES) --corner tt --samples 0
-	@cat build/signoff/tolvex.sim.*/spec/table.md
+	$(SIGNOFF) sim signoff/tolvex.toml $(ROW_BENCHES) --corner tt --samples 1 --out build/sim
+	@cat build/sim/spec/table.md
 
 # 10 samples of the DC code sweep with mismatch, outside CI
 LINEARITY_CORNER ?= tt

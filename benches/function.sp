@@ -14,6 +14,8 @@ cloadn outn 0 0.5p
 .control
 set wr_vecnames
 set wr_singlescale
+* wrdata prints 8 digits by default, too few to keep picosecond time steps apart
+set numdgt=15
 save v(clk) v(outp) v(outn)
 run
 let clk = v(clk)

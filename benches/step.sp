@@ -12,6 +12,8 @@ cloadn outn 0 0.5p
 .control
 set wr_vecnames
 set wr_singlescale
+* wrdata prints 8 digits by default, too few to keep picosecond time steps apart
+set numdgt=15
 
 * the settled outputs at each final code, then back to code 0 for the transient
 op

@@ -21,6 +21,8 @@ cloadn outn 0 0.5p
 .control
 set wr_vecnames
 set wr_singlescale
+* wrdata prints 8 digits by default, too few to keep picosecond time steps apart
+set numdgt=15
 * normal-mode reference: each segment's tn drain current, read in the all-off slot
 save i(vtpad) @n.xdut.xarray.xu0.xtn.nsg13_hv_nmos[ids] @n.xdut.xarray.xu1.xtn.nsg13_hv_nmos[ids] @n.xdut.xarray.xu2.xtn.nsg13_hv_nmos[ids] @n.xdut.xarray.xu3.xtn.nsg13_hv_nmos[ids] @n.xdut.xarray.xu4.xtn.nsg13_hv_nmos[ids] @n.xdut.xarray.xu5.xtn.nsg13_hv_nmos[ids] @n.xdut.xarray.xu6.xtn.nsg13_hv_nmos[ids] @n.xdut.xarray.xu7.xtn.nsg13_hv_nmos[ids] @n.xdut.xarray.xu8.xtn.nsg13_hv_nmos[ids] @n.xdut.xarray.xu9.xtn.nsg13_hv_nmos[ids] @n.xdut.xarray.xu10.xtn.nsg13_hv_nmos[ids] @n.xdut.xarray.xu11.xtn.nsg13_hv_nmos[ids]
 run

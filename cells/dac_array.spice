@@ -3,18 +3,18 @@
 .subckt dac_array outp outn tpad s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gt0 gt1 gt2 gt3 gt4 gt5 gt6 gt7 gt8 gt9 gt10 gt11 vbn vbc vbt vlo vss
 
 * segments, one unit each with m at its weight
-Xu0  bp0  bn0  outp outn s0  sb0  vbn vbc vbt gn0  vss dac_unit m=32 $ t0
-Xu1  bp1  bn1  outp outn s1  sb1  vbn vbc vbt gn1  vss dac_unit m=32 $ t1
-Xu2  bp2  bn2  outp outn s2  sb2  vbn vbc vbt gn2  vss dac_unit m=32 $ t2
-Xu3  bp3  bn3  outp outn s3  sb3  vbn vbc vbt gn3  vss dac_unit m=32 $ t3
-Xu4  bp4  bn4  outp outn s4  sb4  vbn vbc vbt gn4  vss dac_unit m=32 $ t4
-Xu5  bp5  bn5  outp outn s5  sb5  vbn vbc vbt gn5  vss dac_unit m=32 $ t5
-Xu6  bp6  bn6  outp outn s6  sb6  vbn vbc vbt gn6  vss dac_unit m=32 $ t6
-Xu7  bp7  bn7  outp outn s7  sb7  vbn vbc vbt gn7  vss dac_unit m=16 $ b4
-Xu8  bp8  bn8  outp outn s8  sb8  vbn vbc vbt gn8  vss dac_unit m=8  $ b3
-Xu9  bp9  bn9  outp outn s9  sb9  vbn vbc vbt gn9  vss dac_unit m=4  $ b2
-Xu10 bp10 bn10 outp outn s10 sb10 vbn vbc vbt gn10 vss dac_unit m=2  $ b1
-Xu11 bp11 bn11 outp outn s11 sb11 vbn vbc vbt gn11 vss dac_unit m=1  $ b0
+Xu0  bp0  bn0  outp outn s0  sb0  vbn vbc vbt gn0  na0 nc0 nca0 ncc0 vss dac_unit m=32 $ t0
+Xu1  bp1  bn1  outp outn s1  sb1  vbn vbc vbt gn1  na1 nc1 nca1 ncc1 vss dac_unit m=32 $ t1
+Xu2  bp2  bn2  outp outn s2  sb2  vbn vbc vbt gn2  na2 nc2 nca2 ncc2 vss dac_unit m=32 $ t2
+Xu3  bp3  bn3  outp outn s3  sb3  vbn vbc vbt gn3  na3 nc3 nca3 ncc3 vss dac_unit m=32 $ t3
+Xu4  bp4  bn4  outp outn s4  sb4  vbn vbc vbt gn4  na4 nc4 nca4 ncc4 vss dac_unit m=32 $ t4
+Xu5  bp5  bn5  outp outn s5  sb5  vbn vbc vbt gn5  na5 nc5 nca5 ncc5 vss dac_unit m=32 $ t5
+Xu6  bp6  bn6  outp outn s6  sb6  vbn vbc vbt gn6  na6 nc6 nca6 ncc6 vss dac_unit m=32 $ t6
+Xu7  bp7  bn7  outp outn s7  sb7  vbn vbc vbt gn7  na7 nc7 nca7 ncc7 vss dac_unit m=16 $ b4
+Xu8  bp8  bn8  outp outn s8  sb8  vbn vbc vbt gn8  na8 nc8 nca8 ncc8 vss dac_unit m=8  $ b3
+Xu9  bp9  bn9  outp outn s9  sb9  vbn vbc vbt gn9  na9 nc9 nca9 ncc9 vss dac_unit m=4  $ b2
+Xu10 bp10 bn10 outp outn s10 sb10 vbn vbc vbt gn10 na10 nc10 nca10 ncc10 vss dac_unit m=2  $ b1
+Xu11 bp11 bn11 outp outn s11 sb11 vbn vbc vbt gn11 na11 nc11 nca11 ncc11 vss dac_unit m=1  $ b0
 
 * test cascodes, each the size of the segment's tn
 XTT0  tpad gt0  bn0  vss sg13_hv_nmos w=1u l=0.45u ng=1 m=32

@@ -1,6 +1,6 @@
 * m is a parameter passed to every device, because ngspice drops its own
 * instance multiplier when this file is included twice
-.subckt dac_unit bp bn outp outn s sb vbn vbc vbt gn vss m=1
+.subckt dac_unit bp bn outp outn s sb vbn vbc vbt gn na nc nca ncc vss m=1
 
 * main source and cascode
 XM0  na   vbn vss vss sg13_hv_nmos w=6u   l=4.5u ng=5 m={m} $ 27 um2 for matching, five fingers of mc0
@@ -11,10 +11,10 @@ XMC0 nca  vbn vss vss sg13_hv_nmos w=1.2u l=4.5u ng=1 m={m} $ one fifth of m0, s
 XMC1 ncc  vbc nca vss sg13_hv_nmos w=0.6u l=1u   ng=1 m={m} $ one fifth of m1
 
 * switches
-XSA  bp   s   nc  vss sg13_hv_nmos w=1u   l=0.45u ng=2 m={m} $ moderate inversion, drain shared on the branch
-XSB  bn   sb  nc  vss sg13_hv_nmos w=1u   l=0.45u ng=2 m={m} $ as sa
-XSCA bn   s   ncc vss sg13_hv_nmos w=0.2u l=0.45u ng=1 m={m} $ one fifth of sa, same current density
-XSCB bp   sb  ncc vss sg13_hv_nmos w=0.2u l=0.45u ng=1 m={m} $ as sca
+XSA  bp   s   nc  vss sg13_hv_nmos w=1.5u l=0.45u ng=2 m={m} $ five times sca, same current density
+XSB  bn   sb  nc  vss sg13_hv_nmos w=1.5u l=0.45u ng=2 m={m} $ as sa
+XSCA bn   s   ncc vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m={m} $ the kit's minimum width
+XSCB bp   sb  ncc vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m={m} $ as sca
 
 * top cascodes
 XTP  outp vbt bp  vss sg13_hv_nmos w=1u   l=0.45u ng=1 m={m} $ near weak inversion at 1.57 uA for gm

@@ -30,6 +30,8 @@ cloadn outn 0 0.5p
 .control
 set wr_vecnames
 set wr_singlescale
+* wrdata prints 8 digits by default, too few to keep picosecond time steps apart
+set numdgt=15
 save v(clk) v(outp) v(outn) i(vavdd) i(vdvdd) v(avdd) v(dvdd)
 tran 100p {stop:.6g}
 let clk = v(clk)

@@ -28,7 +28,18 @@ def read_table(path):
         raise MeasurementError(f"{path}: rows do not match the header {names}")
     if not np.all(np.isfinite(rows)):
         raise MeasurementError(f"{path} holds a value that is not finite")
+    if "time" in names:
+        rows = _single_time_points(rows, names.index("time"), path)
     return {name: rows[:, column] for column, name in enumerate(names)}
+
+
+def _single_time_points(rows, column, path):
+    """Rows with a time printed twice keep the later one; a time that runs backwards is refused."""
+    step = np.diff(rows[:, column])
+    if np.any(step < 0):
+        raise MeasurementError(f"{path}: time runs backwards after {rows[np.argmax(step < 0), column]:.15g} s")
+    keep = np.append(step > 0, True)
+    return rows[keep]
 
 
 def read_values(path, names):

@@ -28,7 +28,7 @@ def netlist():
         lines += ["", f"* {NAMES[k]}"]
         for j in range(weight):
             lines.append(
-                f"Xu{k}_{j} bp{k} bn{k} outp outn s{k} sb{k} vbn vbc vbt gn{k} vss dac_unit"
+                f"Xu{k}_{j} bp{k} bn{k} outp outn s{k} sb{k} vbn vbc vbt gn{k} na{k} nc{k} nca{k} ncc{k} vss dac_unit"
             )
 
     # test cascodes and dummies stay merged because their mismatch does not reach the outputs

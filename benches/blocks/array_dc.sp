@@ -178,11 +178,11 @@ let total_ma = -1e3 * i(vop)
 let droop_ppm = 1e6 * (1 - total_ma / $main_mid)
 echo "main_code255_low_ma = $&total_ma"
 echo "main_droop_low_ppm = $&droop_ppm"
-let vds_m0 = v(xdut.xu0.na)
-let vds_m1 = v(xdut.xu0.nc) - v(xdut.xu0.na)
-let vds_sa = v(xdut.bp0) - v(xdut.xu0.nc)
+let vds_m0 = v(xdut.na0)
+let vds_m1 = v(xdut.nc0) - v(xdut.na0)
+let vds_sa = v(xdut.bp0) - v(xdut.nc0)
 let vds_tp = v(outp) - v(xdut.bp0)
-echo "v_common = $&v(xdut.xu0.nc)"
+echo "v_common = $&v(xdut.nc0)"
 echo "v_branch_main = $&v(xdut.bp0)"
 echo "v_branch_comp = $&v(xdut.bn0)"
 echo "vds_m0 = $&vds_m0"
