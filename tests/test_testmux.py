@@ -65,3 +65,57 @@ def test_short_record_or_missing_segment_fails():
         segment_errors(TIME[:1000], pad[:1000], [current[:1000] for current in normal])
     with pytest.raises(MeasurementError):
         segment_errors(TIME, pad, normal[:11])
+
+
+def array_netlist(array_body):
+    """A two-segment top around a dac_array body, with the ports the bench's instance gives."""
+    return f"""
+.subckt dac_array outp outn tpad gn0 gn1 vss
+{array_body}
+.ends
+.subckt tolvex_top outp outn tpad vss
+xarray outp outn tpad gn0 gn1 vss dac_array
+.ends
+xdut outp outn tpad 0 tolvex_top
+"""
+
+
+def test_tn_found_in_a_schematic_unit():
+    from tolvex.stress import hv_devices
+    from tolvex.testmux import tn_probes
+
+    text = array_netlist("xu0 bn0 outn gn0 vss unit m=32\nxu1 bn1 outn gn1 vss unit m=16") + """
+.subckt unit bn outn gn vss m=1
+xtn outn gn bn vss sg13_hv_nmos w=1u l=0.45u m={m}
+xtt tpad gn bn vss sg13_hv_nmos w=1u l=0.45u
+.ends
+"""
+    probes = tn_probes(hv_devices(text), segments=2)
+    assert probes == [[(1, "@n.xdut.xarray.xu0.xtn.nsg13_hv_nmos[ids]")], [(1, "@n.xdut.xarray.xu1.xtn.nsg13_hv_nmos[ids]")]]
+
+
+def test_extracted_tn_with_drain_on_the_branch_reads_negated_and_fingers_add():
+    from tolvex.stress import hv_devices
+    from tolvex.testmux import deck, tn_probes
+
+    body = "\n".join([
+        "xm0 bn0 gn0 outn vss sg13_hv_nmos w=1u l=0.45u m=32",
+        "xm1 outn gn1 bn1 vss sg13_hv_nmos w=1u l=0.45u",
+        "xm2 bn1 gn1 outn vss sg13_hv_nmos w=1u l=0.45u",
+        "xm3 bn1 gn1 tpad vss sg13_hv_nmos w=1u l=0.45u",
+    ])
+    probes = tn_probes(hv_devices(array_netlist(body)), segments=2)
+    assert probes[0] == [(-1, "@n.xdut.xarray.xm0.nsg13_hv_nmos[ids]")]
+    assert sorted(probes[1]) == [(-1, "@n.xdut.xarray.xm2.nsg13_hv_nmos[ids]"), (1, "@n.xdut.xarray.xm1.nsg13_hv_nmos[ids]")]
+    text = deck(probes, {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"})
+    assert "let itn0 = 0 - @n.xdut.xarray.xm0.nsg13_hv_nmos[ids]" in text
+    assert "let itn1 = 0 + @n.xdut.xarray.xm1.nsg13_hv_nmos[ids] - @n.xdut.xarray.xm2.nsg13_hv_nmos[ids]" in text
+
+
+def test_missing_tn_fails():
+    from tolvex.stress import hv_devices
+    from tolvex.testmux import tn_probes
+
+    body = "xm0 bn0 gn0 outn vss sg13_hv_nmos w=1u l=0.45u m=32\nxm1 bn1 gn1 tpad vss sg13_hv_nmos w=1u l=0.45u"
+    with pytest.raises(MeasurementError, match="segment 1"):
+        tn_probes(hv_devices(array_netlist(body)), segments=2)

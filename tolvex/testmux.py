@@ -1,16 +1,95 @@
 """Test-mode current: each segment's pad current against its normal-mode TN current."""
 
 import os
+import re
+import subprocess
+from pathlib import Path
 
 import numpy as np
 
 from . import MeasurementError, NoValue, run, stimulus
+from .stress import TSEL_PINS, hv_devices, top_text
 from .waves import read_table
 
 UNIT_CURRENT = 7.843e-6
 PLAUSIBLE = 0.2
 # the last part of a slot, once the mux and the cascodes have settled
 WINDOW = (5e-9, 0.5e-9)
+
+
+ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector")
+
+DECK = """* test mode at {corner}, a slot for each segment after an all-off slot
+.include {header}
+.include {netlist}
+.include {root}/cells/tolvex_top.spice
+.include {root}/benches/stimulus/testmux.inc
+
+vavdd avdd 0 {{vdd}}
+vdvdd dvdd 0 {{dvdd}}
+iref avdd iref 100u
+vtpad tpad_drive 0 {{vdd - 0.24}}
+rtpad tpad_drive tpad 50
+
+xdut d0 d1 d2 d3 d4 d5 d6 d7 clk ten {tsel_pins} iref outp outn tpad avdd dvdd 0 tolvex_top
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+* settled slots are read to 1e-6 of the current, so b0's 1 % (78 nA of 2.0 mA) is resolved
+.option reltol=1e-6
+
+.control
+set wr_vecnames
+set wr_singlescale
+set numdgt=15
+save i(vtpad) {saves}
+tran 100p 500n
+let ipad = -i(vtpad)
+{lets}
+wrdata testmux.dat ipad {columns}
+rusage all
+quit
+.endc
+.end
+"""
+
+
+def tn_probes(devices, segments=stimulus.SEGMENTS):
+    """For each segment, the signed drain currents of its TN devices, outn to the branch node bn.
+
+    A drawn array is extracted finger by finger or merged, and with drain and source in either order,
+    so the devices are found by their nets rather than by their names.
+    """
+    probes = []
+    for segment in range(segments):
+        branch, gate = f"xdut.xarray.bn{segment}", f"xdut.gn{segment}"
+        found = [device for device in devices
+                 if device.kind == "nmos" and device.gate == gate and {device.drain, device.source} == {branch, "outn"}]
+        if not found:
+            raise MeasurementError(f"no TN of segment {segment} between outn and {branch} with its gate on {gate}")
+        probes.append([(1 if device.drain == "outn" else -1, f"@n.{device.name}.nsg13_hv_nmos[ids]") for device in found])
+    return probes
+
+
+def deck(probes, environment):
+    saves = " ".join(vector for terms in probes for _, vector in terms)
+    lets = "\n".join(f"let itn{segment} = 0 " + " ".join(f"{'+' if sign > 0 else '-'} {vector}" for sign, vector in terms)
+                      for segment, terms in enumerate(probes))
+    columns = " ".join(f"itn{segment}" for segment in range(len(probes)))
+    return DECK.format(corner=environment.get("SIGNOFF_CORNER", "tt"), header=environment["SIGNOFF_HEADER"],
+                       netlist=environment["SIGNOFF_NETLIST"], root=Path.cwd(), tsel_pins=TSEL_PINS,
+                       saves=saves, lets=lets, columns=columns)
+
+
+def simulate(text, folder):
+    path = folder / "testmux.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "testmux.log").write_text(log)
+    if done.returncode or ERRORS.search(log):
+        first = ERRORS.search(log)
+        raise MeasurementError(f"ngspice failed ({first[0] if first else f'exit {done.returncode}'}); see {folder / 'testmux.log'}")
 
 
 def slot_mean(time, value, slot):
@@ -45,7 +124,13 @@ def segment_errors(time, pad, normal, weights=stimulus.WEIGHTS):
 
 
 def main():
-    table = read_table(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "testmux.dat"))
+    environment = os.environ
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not environment.get(name):
+            raise MeasurementError(f"{name} is not set")
+    folder = Path(environment["SIGNOFF_DIR"])
+    simulate(deck(tn_probes(hv_devices(top_text(environment))), environment), folder)
+    table = read_table(folder / "testmux.dat")
     names = ["time", "ipad"] + [f"itn{segment}" for segment in range(stimulus.SEGMENTS)]
     if missing := [name for name in names if name not in table]:
         raise MeasurementError(f"testmux.dat has no column {', '.join(missing)}")
