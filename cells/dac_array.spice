@@ -45,8 +45,8 @@ XTD10 tpad vlo  bp10 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=2
 XTD11 tpad vlo  bp11 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 * output and pad buses
-Xwop  outp vss cparasitic c=30f $ row bus and strap to the pin, 1 mm of metal4
-Xwon  outn vss cparasitic c=30f
-Xwtp  tpad vss cparasitic c=20f $ channel straps of the test cascodes
+Xwop  outp vss cparasitic c=50f $ 0.56 mm of 2 um metal5 row bus, 0.18 mm of metal4 through the ring
+Xwon  outn vss cparasitic c=50f
+Xwtp  tpad vss cparasitic c=120f $ 1.7 mm of 0.5 um metal3, channel lines and the side line
 
 .ends dac_array

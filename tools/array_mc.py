@@ -40,9 +40,9 @@ def netlist():
     lines += [
         "",
         "* output and pad buses",
-        "Xwop outp vss cparasitic c=30f",
-        "Xwon outn vss cparasitic c=30f",
-        "Xwtp tpad vss cparasitic c=20f",
+        "Xwop outp vss cparasitic c=50f",
+        "Xwon outn vss cparasitic c=50f",
+        "Xwtp tpad vss cparasitic c=120f",
         "",
         ".ends dac_array_mc",
     ]
