@@ -1,8 +1,6 @@
 """SFDR at 60.5 MHz: a transistor transient of the whole converter, sampled 3.5 ns after each edge."""
 
 import os
-import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -10,13 +8,13 @@ import numpy as np
 from . import MeasurementError, run, stimulus
 from .function import SAMPLE_DELAY, sample_times
 from .spectrum import best_phase, sfdr_dbc, tone_codes
+from .spice import bench_folder, simulate
 from .waves import read_table
 
 CYCLES = 31
 LENGTH = 128
 WARM_UP = 4
 IDEAL_TARGET = 60.0
-ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector")
 
 DECK = """* sfdr at {corner}
 .include {header}
@@ -58,27 +56,13 @@ def deck(codes, environment):
                        tsel_pins=pins, stop=stop)
 
 
-def simulate(text, folder):
-    path = folder / "sfdr.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "sfdr.log").write_text(log)
-    if done.returncode or ERRORS.search(log):
-        first = ERRORS.search(log)
-        raise MeasurementError(f"ngspice failed ({first[0] if first else f'exit {done.returncode}'}); see {folder / 'sfdr.log'}")
-    return read_table(folder / "sfdr.dat")
-
-
 def main():
     environment = os.environ
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not environment.get(name):
-            raise MeasurementError(f"{name} is not set")
-    folder = Path(environment["SIGNOFF_DIR"])
+    folder = bench_folder(environment)
     phase, ideal = best_phase(CYCLES, LENGTH, IDEAL_TARGET)
     codes = tone_record(phase)
-    table = simulate(deck(codes, environment), folder)
+    simulate(deck(codes, environment), folder, "sfdr")
+    table = read_table(folder / "sfdr.dat")
     half = float(environment.get("SIGNOFF_DVDD", "1.2")) / 2
     instants = sample_times(table["time"], table["clk"], half, len(codes), stimulus.rising_edge(0))[WARM_UP:]
     if instants[-1] > table["time"][-1]:

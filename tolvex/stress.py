@@ -2,13 +2,13 @@
 
 import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import MeasurementError, run
+from .spice import bench_folder, simulate as run_deck
 
 HV_DEVICES = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 # kit devices without an hv gate; any other subcircuit must be defined in the netlist read,
@@ -16,7 +16,6 @@ HV_DEVICES = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 KIT_LEAVES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim", "cparasitic",
               "dantenna", "dpantenna", "npn13g2", "npn13g2l", "npn13g2v"}
 GROUND = {"0", "gnd"}
-ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector")
 TSEL_PINS = " ".join(f"tsel{segment}" for segment in range(12))
 
 DECK = """* stress, {run} run at {corner}
@@ -216,14 +215,7 @@ def simulate(name, sources, stop, devices, environment, folder):
                        netlist=environment["SIGNOFF_NETLIST"], root=root, sources=sources.format(root=root),
                        tsel_pins=TSEL_PINS, nodes=" ".join(f"v({node})" for node in nodes), stop=stop,
                        raw=f"stress_{name}.raw")
-    path = folder / f"stress_{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"stress_{name}.log").write_text(log)
-    if done.returncode or ERRORS.search(log):
-        first = ERRORS.search(log)
-        raise MeasurementError(f"ngspice failed ({first[0] if first else f'exit {done.returncode}'}); see {path.with_suffix('.log')}")
+    log = run_deck(text, folder, f"stress_{name}")
     seconds = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
     return read_raw(folder / f"stress_{name}.raw"), float(seconds[1]) if seconds else float("nan")
 
@@ -237,10 +229,7 @@ def top_text(environment):
 
 def main():
     environment = os.environ
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not environment.get(name):
-            raise MeasurementError(f"{name} is not set")
-    folder = Path(environment["SIGNOFF_DIR"])
+    folder = bench_folder(environment)
     devices = hv_devices(top_text(environment))
     if not devices:
         raise MeasurementError("the netlist holds no hv device")

@@ -1,13 +1,12 @@
 """Test-mode current: each segment's pad current against its normal-mode TN current."""
 
 import os
-import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from . import MeasurementError, NoValue, run, stimulus
+from .spice import bench_folder, simulate
 from .stress import TSEL_PINS, hv_devices, top_text
 from .waves import read_table
 
@@ -16,8 +15,6 @@ PLAUSIBLE = 0.2
 # the last part of a slot, once the mux and the cascodes have settled
 WINDOW = (5e-9, 0.5e-9)
 
-
-ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector")
 
 DECK = """* test mode at {corner}, a slot for each segment after an all-off slot
 .include {header}
@@ -81,17 +78,6 @@ def deck(probes, environment):
                        saves=saves, lets=lets, columns=columns)
 
 
-def simulate(text, folder):
-    path = folder / "testmux.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "testmux.log").write_text(log)
-    if done.returncode or ERRORS.search(log):
-        first = ERRORS.search(log)
-        raise MeasurementError(f"ngspice failed ({first[0] if first else f'exit {done.returncode}'}); see {folder / 'testmux.log'}")
-
-
 def slot_mean(time, value, slot):
     end = stimulus.slot_start(slot + 1)
     window = (time >= end - WINDOW[0]) & (time <= end - WINDOW[1])
@@ -125,11 +111,8 @@ def segment_errors(time, pad, normal, weights=stimulus.WEIGHTS):
 
 def main():
     environment = os.environ
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not environment.get(name):
-            raise MeasurementError(f"{name} is not set")
-    folder = Path(environment["SIGNOFF_DIR"])
-    simulate(deck(tn_probes(hv_devices(top_text(environment))), environment), folder)
+    folder = bench_folder(environment)
+    simulate(deck(tn_probes(hv_devices(top_text(environment))), environment), folder, "testmux")
     table = read_table(folder / "testmux.dat")
     names = ["time", "ipad"] + [f"itn{segment}" for segment in range(stimulus.SEGMENTS)]
     if missing := [name for name in names if name not in table]:
