@@ -25,5 +25,6 @@ run
 let vdiff = v(outn) - v(outp)
 let code = v(code)
 wrdata linearity.dat code vdiff
+rusage all
 .endc
 .end

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from tolvex import MeasurementError, NoValue
-from tolvex.linearity import dnl_inl, worst
+from tolvex.linearity import dnl_inl, in_code_order, worst
 
 
 def ramp(step=2.51e-3, count=256):
@@ -55,3 +55,27 @@ def test_bad_sweeps_fail(levels):
 def test_flat_sweep_has_no_value():
     with pytest.raises(NoValue):
         dnl_inl(np.ones(256))
+
+
+def gray(count=256):
+    return np.array([step ^ (step >> 1) for step in range(count)])
+
+
+def test_gray_order_gives_the_figures_of_code_order():
+    levels = ramp()
+    levels[31:] += 1e-3
+    codes = gray()
+    ordered = in_code_order(codes, levels[codes])
+    assert np.array_equal(ordered, levels)
+    assert np.allclose(dnl_inl(ordered)[0], dnl_inl(levels)[0])
+
+
+def test_code_order_is_kept_either_way_round():
+    assert list(in_code_order([1, 0, 2], [5.0, 4.0, 6.0], count=3)) == [4.0, 5.0, 6.0]
+    assert list(in_code_order([0, 1, 2], [4.0, 5.0, 6.0], count=3)) == [4.0, 5.0, 6.0]
+
+
+@pytest.mark.parametrize("codes", [[0, 1, 1], [0, 1, 3], [0, 1], [0, 1.5, 2], [0, 1, np.nan]])
+def test_sweeps_that_miss_or_repeat_a_code_fail(codes):
+    with pytest.raises(MeasurementError):
+        in_code_order(codes, np.arange(len(codes), dtype=float), count=3)

@@ -24,6 +24,23 @@ def dnl_inl(levels):
     return dnl, inl
 
 
+def in_code_order(codes, values, count=256):
+    """The values sorted by code, when the sweep visited each code from 0 to count - 1 once, in any order."""
+    codes = np.asarray(codes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if codes.shape != values.shape or codes.ndim != 1:
+        raise MeasurementError("the sweep needs one value for each code")
+    if not np.all(np.isfinite(codes)):
+        raise MeasurementError("the sweep holds a code that is not finite")
+    rounded = np.round(codes)
+    if np.any(np.abs(codes - rounded) > 1e-3):
+        raise MeasurementError("the sweep holds a code that is not an integer")
+    order = np.argsort(rounded, kind="stable")
+    if list(rounded[order].astype(int)) != list(range(count)):
+        raise MeasurementError(f"the sweep does not hold each code from 0 to {count - 1} once")
+    return values[order]
+
+
 def worst(values):
     """The entry of largest magnitude, with its index."""
     values = np.asarray(values, dtype=float)
@@ -35,13 +52,11 @@ def main():
     table = read_table(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "linearity.dat"))
     if "code" not in table or "vdiff" not in table:
         raise MeasurementError("linearity.dat needs the columns code and vdiff")
-    codes = np.round(table["code"]).astype(int)
-    if list(codes) != list(range(256)):
-        raise MeasurementError("the sweep does not hold each code from 0 to 255 once, in order")
-    dnl, inl = dnl_inl(table["vdiff"])
+    levels = in_code_order(table["code"], table["vdiff"])
+    dnl, inl = dnl_inl(levels)
     dnl_value, dnl_code = worst(dnl)
     inl_value, inl_code = worst(inl)
-    lsb_mv = (table["vdiff"][-1] - table["vdiff"][0]) / 255 * 1e3
+    lsb_mv = (levels[-1] - levels[0]) / 255 * 1e3
     print(f"dnl_lsb = {abs(dnl_value):.6g}")
     print(f"dnl_code = {dnl_code + 1}")
     print(f"inl_lsb = {abs(inl_value):.6g}")
