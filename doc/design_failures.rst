@@ -113,3 +113,88 @@ At slow_hot each off test cascode leaks about 5.6 nA into tpad (testmux_dc), so 
 of them give about 67 nA against the 78 nA that 1 % of b0 allows. The
 testmux measurement takes the pad current of the all-off slot off the pad
 current of each segment's slot, as a tester does.
+
+Heavy wiring in the first drawing
+---------------------------------
+The first drawing carried the TP and TN drains 25 um on Metal1 and packed the
+segment straps at 0.6 um pitch. Its extraction gave 566 fF on outp, 437 fF on
+bp0 and 414 fF on s0 (``signoff extract signoff/dac_array.toml``). The
+switches and top cascodes now sit beside the output lane, and the straps and
+channel tracks are spaced wider, which gives 457, 213 and 212 fF. Spreading nc
+and ncc took nc0 from 364 to 232 fF.
+
+b0 behind a long bypass
+-----------------------
+With b0 in the middle of the centre columns its branch nodes ran past eight
+rows of other segments and carried 88 fF on bp11, a pole of about 2 ns at
+its complementary current (estimate). b0 and b1 now sit at the ends of the
+centre columns and reach their channel directly, and bp11 carries 17 fF.
+
+Via arrays against the spacing rules
+------------------------------------
+The kit's DRC deck refused via arrays larger than 3 by 3 at the minimum
+spacing (V2.b1 to V4.b1), via pads of 0.4 um beside neighbouring straps (M2.b)
+and a lane bus that ended short of its Via4 cuts (V4.c1). The drawing script
+spaces large arrays at 0.29 um, trims the pads and extends the buses.
+
+Settling of the drawn array
+---------------------------
+On the merged extraction of the drawn array the full-scale step settles in
+3.54 ns at tt and 4.66 ns at slow_hot (``signoff sim`` of the step bench with
+the array's layout key, extracted array), against 1.95 ns at tt on the
+schematic with the first wire estimates. The clock-to-crossing part grows
+only from 0.56 to 0.68 ns at tt. The rest is two tails. After a down step,
+bp rises by about 160 mV to the level that TP needs at complementary current,
+and TP, in moderate inversion at 1.57 uA a unit, charges it slowly: bp0 carries
+213 fF of wiring, 45 fF of it to bn0, so the tail has a time constant of about
+0.7 ns at slow_hot. A second, smaller tail of the opposite sign follows the
+vsh droop, which grows from 14 to 21 mV with the extracted gate lines.
+
+Three changes were tried on the extracted netlist at slow_hot (settle_down
+and settle_up from the step bench's record, extracted array):
+
+* level-shifter drive doubled: 4.54 ns, because the crossing moves by 0.1 ns
+  only and the tail stays;
+* TP and TN at 3 um: 4.30 ns after the down step, 3.9 ns after the up step;
+* branch-node wiring halved: 3.90 ns after the down step, 4.04 ns after the up
+  step, because the opposite tail is no longer cancelled.
+
+No single change closes the gap, so the transistor rows stay on the schematic,
+whose wire estimates from the kit's capacitance per length give 2.59 ns at tt
+and 3.53 ns at slow_hot. The row settling stays open with these figures, and
+the drawn array needs its branch wiring and the vsh decoupling reworked
+before the rows move onto its extraction.
+
+DC sweep convergence
+--------------------
+Every fallback of the linearity deck costs 400 to 560 Newton iterations,
+because ngspice's dynamic gmin stepping starts from zero rather than from the
+previous code. The kit's PSP103 model has no voltage limiting, so a code step
+that flips a chain of about 15 saturated stages (decoder, delay cell, buffer,
+latch, level shifter, switches) moves nodes by tens of volts in the first
+Newton steps, and the matrix goes singular at nodes that do not float.
+Four routes were tried on codes 0 to 16 at tt (unmerged array, seed 1,
+schematic), against 5 fallbacks, 3,881 iterations and 179 s as landed:
+
+* itl2 of 60: 7 fallbacks, 6,140 iterations, 209 s, because failed steps
+  cycle rather than converge slowly;
+* gshunt of 1e-9 and 1e-11: 16 and 8 fallbacks, 10,727 and 6,398 iterations,
+  412 and 247 s, because XRSL's internal node goes singular;
+* keeper variants in the latch (keeper stack nodes held through 100 Mohm as a
+  diagnostic, a shared-tail keeper, clocked hold devices): 3, 8 and 16
+  fallbacks, 89 to 305 s, and no clean circuit form was robust;
+* Gray order, one bit a step: 3 fallbacks, 2,707 iterations, 122 s on 17
+  codes, but a full sweep at seed 2 reached 147 fallbacks after 44 CPU
+  minutes.
+
+None reaches the 2 CPU minutes a sample that the 40 runs in CI need, so dnl
+and inl stay open. A continuation that starts its fallback from the previous
+solution, or a MOS model with voltage limiting, is what the sweep needs.
+
+Fragile first operating point
+-----------------------------
+A version of the linearity deck that computed the code through one more
+B source, electrically the same circuit, failed its first operating point at
+two mismatch seeds after 103,817 iterations (``signoff sim signoff/tolvex.toml
+linearity_sweep --corner tt --samples 2``, schematic). The landed deck finds
+it, but at other corners or seeds it may not.

@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed once before any design work, by reading and arithmetic
 without simulation, and fixed after the review. A second reading of the fixed
-plan added rows 11 to 13. Each row names the failing case, its severity, the
+plan added rows 11 to 13. A review of the first circuit, run again in a clean
+clone and read as netlists and waveforms, and of the plan for the drawn array
+against the kit's files, added rows 14 to 26. Each row names the failing case, its severity, the
 fix taken and the test or run that covers it. The last column says whether
-that test or run exists in this project now.
+that test or run exists in this project now, and "open" where it exists but
+the case is not closed yet.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +30,7 @@ that test or run exists in this project now.
        more than 3 V across them are drawn at L of 0.6 um or more.
      - stress bench at fast_cold printing the largest gate-oxide voltage over
        the function run, held to 3.3 V by a project row
-     - no
+     - yes
    * - 2
      - The CI estimate left out fault reruns at every corner, the model bench
        and the reltol of 1e-4 that SFDR needs, so on 2 cores CI neared its
@@ -83,7 +86,7 @@ that test or run exists in this project now.
        for function and settling at slow_cold and fast_cold with AVDD at 3.0
        and 3.6 V.
      - project rows function_supplies and settling_supplies
-     - no
+     - yes
    * - 8
      - With clk stopped low the latches keep the last code, so a faulty source
        reads 0 % error, and one-hot stepping without an all-off slot gives a
@@ -142,4 +145,117 @@ that test or run exists in this project now.
        capacitance and a current-dependent cascode characteristic from block
        simulations with and without the complementary sources.
      - sfdr command figures nocomp_dbc and comp_gain_db (row comp_benefit)
+     - no
+   * - 14
+     - Every code of the unmerged DC sweep falls back on dynamic gmin stepping,
+       single-bit codes included (codes 0 to 8 at tt took 4,822 Newton
+       iterations and 90 s), so the 40 linearity runs cannot run in CI.
+     - high
+     - Mend the DC convergence at its cause, so that each code converges from
+       the previous one in about 25 iterations, with no ideal source in place
+       of a block.
+     - rows dnl and inl at four corners, the README's cost table
+     - yes, open
+   * - 15
+     - The zout deck solves 256 operating points from scratch, each through
+       gmin stepping, 350 to 475 s a corner.
+     - medium
+     - The same mend, each code from the previous code's solution.
+     - row zout, the cost table
+     - yes, open
+   * - 16
+     - dac_array_mc gives every unit its own internal nodes, while the
+       specification and the drawing share them within a segment.
+     - medium
+     - A segment's units share na, nc, nca and ncc in dac_array_mc. dac_unit
+       brings them out as ports.
+     - lvs of dac_array_mc against the drawing
+     - yes
+   * - 17
+     - If the extraction of dac_array keeps the 2,550 drawn devices unmerged,
+       every transient costs about three times as much.
+     - medium
+     - Count the devices of the merged view before building on it, and extract
+       it merged from the same layout where the command does not.
+     - the cost table, the device counts of both views
+     - yes
+   * - 18
+     - In test mode an off TN holds outn on its drain with vlo on its gate,
+       3.1 V of the 3.3 V limit, and the stress bench read only the function
+       run.
+     - medium
+     - The stress bench reads the test-mode run too.
+     - stress row at fast_cold
+     - yes
+   * - 19
+     - vsh recovers with about 17.5 ns, so a full-scale step leaves a droop
+       that depends on earlier codes, which the nominal SFDR does not show.
+     - medium-low
+     - The model carries the rail state where its agreement needs it. A smaller
+       follower resistance or a faster pull-up is the circuit fix if a row
+       moves.
+     - row model_agreement at every corner
+     - no
+   * - 20
+     - The README gave a CI time that a clean clone did not reproduce.
+     - low
+     - Every time in a document names the run that made it.
+     - the README's cost table
+     - yes
+   * - 21
+     - The output buses were estimated at 0.03 fF/um, against about 0.063 fF/um
+       for a Metal4 line over field and 0.133 over Metal3 in the kit's
+       extraction rules, so the extracted buses can take most of the settling
+       margin at slow_hot.
+     - medium-high
+     - Wire loads from the kit's figures in dac_unit, an outp and outn pair for
+       every two columns with no Metal3 beneath, and each segment joined in one
+       channel.
+     - row settling on the extracted array, wiring_fF of dac_array
+     - yes, open
+   * - 22
+     - Magic extracts every finger as a device, so the unmerged view of the
+       drawing holds far more devices than dac_array_mc, and dummies that abut
+       the columns join their nodes.
+     - medium-high
+     - Every dummy terminal on vss, column straps across the ring on metal that
+       touches no dummy, binary segments broken apart in the centre columns,
+       fingers chosen with the device count in mind, and one linearity sample
+       timed on the unmerged extraction before the 40 runs.
+     - lvs in both views, the cost table
+     - yes
+   * - 23
+     - A vss bus that collects distributed current bows by I R / 8 at its
+       middle, and the 31 to 32 carry compares the centre with the edges, so a
+       1.8 mV bow is 0.36 LSB of DNL before any mismatch.
+     - medium
+     - A vss network on which every segment sees the same drop, with its bow
+       under 0.5 mV, and one resistance extraction of the unmerged view as a
+       recorded make target.
+     - dnl at slow_cold on a resistance extraction, recorded
+     - no
+   * - 24
+     - The sfdr bench's tone phase sits on a peak of the ideal SFDR one grid
+       step wide, so a model that makes its own tone can miss by 3.6 dB.
+     - medium
+     - The model replays the bench's code record and sample instants, and the
+       sfdr command refuses a model record whose ideal SFDR differs from
+       ideal_dbc. comp_gain_db is printed as computed.
+     - rows model_agreement and comp_benefit
+     - no
+   * - 25
+     - SCA and SCB were drawn at 0.2 um, below the kit's 0.30 um minimum for
+       sg13_hv_nmos.
+     - low-medium
+     - SCA and SCB at 0.3 um, SA and SB at 1.5 um to keep the current density,
+       then zout and step run again.
+     - lvs and the rows on the extracted array
+     - yes
+   * - 26
+     - The bias writes single cap_cmim devices of 9.6 to 100 pF, while the
+       kit's MIM PCell is limited to 8 pF a device.
+     - low
+     - The decoupling is written as arrays of MIM units of 8 pF or less when
+       the bias is drawn.
+     - the bias's own layout, when drawn
      - no
