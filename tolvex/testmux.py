@@ -7,7 +7,7 @@ import numpy as np
 
 from . import MeasurementError, NoValue, run, stimulus
 from .spice import bench_folder, simulate
-from .stress import TSEL_PINS, hv_devices, top_text
+from .stress import TEST_SOURCES, TSEL_PINS, hv_devices, top_text
 from .waves import read_table
 
 UNIT_CURRENT = 7.843e-6
@@ -20,14 +20,7 @@ DECK = """* test mode at {corner}, a slot for each segment after an all-off slot
 .include {header}
 .include {netlist}
 .include {root}/cells/tolvex_top.spice
-.include {root}/benches/stimulus/testmux.inc
-
-vavdd avdd 0 {{vdd}}
-vdvdd dvdd 0 {{dvdd}}
-iref avdd iref 100u
-vtpad tpad_drive 0 {{vdd - 0.24}}
-rtpad tpad_drive tpad 50
-
+{sources}
 xdut d0 d1 d2 d3 d4 d5 d6 d7 clk ten {tsel_pins} iref outp outn tpad avdd dvdd 0 tolvex_top
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
@@ -74,8 +67,8 @@ def deck(probes, environment):
                       for segment, terms in enumerate(probes))
     columns = " ".join(f"itn{segment}" for segment in range(len(probes)))
     return DECK.format(corner=environment.get("SIGNOFF_CORNER", "tt"), header=environment["SIGNOFF_HEADER"],
-                       netlist=environment["SIGNOFF_NETLIST"], root=Path.cwd(), tsel_pins=TSEL_PINS,
-                       saves=saves, lets=lets, columns=columns)
+                       netlist=environment["SIGNOFF_NETLIST"], root=Path.cwd(), sources=TEST_SOURCES.format(root=Path.cwd()),
+                       tsel_pins=TSEL_PINS, saves=saves, lets=lets, columns=columns)
 
 
 def slot_mean(time, value, slot):
