@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ROW_BENCHES = $(filter-out linearity_sweep,$(shell $(PYTHON) -c 'import tomllib; config = tomllib.load(open("signoff/tolvex.toml", "rb")); print(" ".join(bench["name"] for bench in config["bench"] if "benches/blocks/" not in bench.get("deck", "")))'))
 STIMULUS := benches/stimulus/function.inc benches/stimulus/function.codes benches/stimulus/step.inc benches/stimulus/testmux.inc
 
-.PHONY: all generated check-generated sim linearity layout layout-png test unit signoff clean
+.PHONY: all generated check-generated sim linearity layout rc-extraction layout-png test unit signoff clean
 
 all: generated
 
@@ -24,25 +24,34 @@ check-generated: generated
 	git diff --exit-code -- $(STIMULUS) cells/dac_array_mc.spice
 
 # the linearity rows need make linearity, so their samples are left out here
-sim: generated
+sim: generated layout
 	$(SIGNOFF) sim signoff/tolvex.toml $(ROW_BENCHES) --corner tt --samples 0 --out build/sim
 	@cat build/sim/spec/table.md
 
-# 10 samples of the DC code sweep with mismatch, outside CI
+# the DC code sweep with mismatch at one corner, 100 samples unless LINEARITY_SAMPLES says otherwise
 LINEARITY_CORNER ?= tt
-LINEARITY_SAMPLES ?= 10
+LINEARITY_SAMPLES ?= 100
 linearity: generated
-	$(SIGNOFF) sim signoff/tolvex.toml linearity_sweep --corner $(LINEARITY_CORNER) --samples $(LINEARITY_SAMPLES)
+	$(SIGNOFF) sim signoff/tolvex.toml linearity_sweep --corner $(LINEARITY_CORNER) --samples $(LINEARITY_SAMPLES) --out build/linearity
 
-# the drawn unit array, both views, into build/layout, and the netlists that LVS compares it
-# with: the cells less their estimated wire loads, which only the schematic simulations need
-LVS_CELLS := dac_unit dac_array dac_array_mc
+# the drawn unit array, both views, into build/layout, its extraction and the merged view
 layout: cells/dac_array_mc.spice
-	mkdir -p build/layout/lvs
-	for cell in $(LVS_CELLS); do sed '/cparasitic/d' cells/$$cell.spice > build/layout/lvs/$$cell.spice; done
 	$(KLAYOUT_PYTHON) tools/draw_array.py --out build/layout
 	$(SIGNOFF) extract signoff/dac_array.toml dac_array_mc
 	$(PYTHON) tools/merge_extracted.py build/extracted/dac_array_mc.spice build/layout/dac_array.merged.spice --name dac_array
+
+# the unmerged array extracted with resistance, and the array's own code sweep at slow_cold on that view and on the
+# capacitance-only one, which shows what the vss network's drop does to dnl (outside CI; the resistance extraction
+# alone takes about 19 CPU minutes)
+rc-extraction: layout
+	mkdir -p build/rc
+	printf 'include = "signoff/dac_array.limits.toml"\n[library]\ncells = ["dac_array_mc"]\nlayout = "build/layout/{cell}.gds"\nschematic = "cells/{cell}.spice"\n[[cell]]\nname = "dac_array_mc"\nparasitics = "rc"\n' > build/rc/extract.toml
+	cp build/extracted/dac_array_mc.spice build/rc/dac_array_mc.c.spice
+	$(SIGNOFF) extract build/rc/extract.toml dac_array_mc
+	mv build/extracted/dac_array_mc.spice build/rc/dac_array_mc.rc.spice
+	cp build/rc/dac_array_mc.c.spice build/extracted/dac_array_mc.spice
+	for view in c rc; do $(PYTHON) tools/view_config.py build/rc/dac_array_mc.$$view.spice build/rc/tolvex_$$view.toml; done
+	for view in c rc; do $(SIGNOFF) sim build/rc/tolvex_$$view.toml array_linearity --corner slow_cold --samples 0 --out build/rc/$$view || exit 1; done
 
 # the layout plot in doc/
 layout-png:

@@ -9,6 +9,10 @@ xdut d0 d1 d2 d3 d4 d5 d6 d7 clk ten tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 t
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
+* trtol 100 rather than ngspice's 7 takes 60 % less time and moves the error by 0.0002 LSB
+* at tt and 0.002 LSB at slow_hot. The step stays at 100 ps at most, because the samples are
+* read between time points in the settling tails.
+.option trtol=100
 .tran 100p 259n
 
 .control

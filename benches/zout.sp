@@ -20,8 +20,10 @@ xarray outp outn tpad s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 sb0 sb1 sb2 sb3 sb4 
 vp outp 0 dc {vdd - 0.24} portnum 1 z0 1
 vn outn 0 dc {vdd - 0.24} portnum 2 z0 1
 
-* every operating point needs gmin stepping, so skip the plain iteration that always fails
-.option noopiter
+* every operating point needs gmin stepping, because each analysis restarts from zero, so the
+* plain iteration that always fails is skipped. Steps of 5 in gmin, given up after 25 iterations,
+* take half the iterations of the default steps of 10 at every code.
+.option noopiter gminfactor=5 itl2=25
 
 .control
 shell rm -f zout.txt

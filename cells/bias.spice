@@ -30,7 +30,7 @@ XM0S srcs casref vss vss sg13_hv_nmos w={wsrc} l={lsrc} ng={ngsrc} m=8
 * top cascode gate, 0.4 V above the switch level
 XPT vbt pgate avdd avdd sg13_hv_pmos w=8u l=2u
 XRT vbt shref vss rppd w=0.5u l=25u $ 12.7 kohm
-XCBT vbt vss cap_cmim w=80u l=80u $ 9.6 pF against top cascode gate kicks
+XCBT vbt vss cap_cmim w=72u l=72u m=5 $ 39 pF against the kick of 224 top cascodes in a full-scale step, more slows start-up past 5 us
 
 * off cascode level
 XPL vlo pgate avdd avdd sg13_hv_pmos w=8u l=2u $ L 2u, sees 3.1 V at avdd 3.6 V
@@ -47,15 +47,15 @@ XCGL vgsl vss cap_cmim w=60u l=60u
 * vsh follower, 0.69 mA
 XPUH vsh pgate avdd avdd sg13_hv_pmos w=8u l=2u m=22 $ pull-up at about 4 times the worst average draw
 XFH vss vgsh vsh vsh sg13_hv_pmos w=20u l=0.45u ng=2 m=22 $ 5.7 mS, so 175 ohm at the rail
-XCSH vsh vss cap_cmim w=258u l=258u $ 100 pF, a full-scale step droops it 7 mV and the recovery is slow
+XCSH vsh vss cap_cmim w=72u l=72u m=13 $ 101 pF, a full-scale step droops it 20 mV and the recovery is slow
 
 * vls follower, 1.26 mA
 XPUS vls pgate avdd avdd sg13_hv_pmos w=8u l=2u m=40 $ twice the 0.6 mA that the cross-coupled stages draw at full toggle rate
 XFS vss vgsh vls vls sg13_hv_pmos w=20u l=0.45u ng=2 m=40
-XCLS vls vss cap_cmim w=140u l=140u $ 30 pF
+XCLS vls vss cap_cmim w=70u l=70u m=4 $ 29 pF
 
 * vsl follower, 0.44 mA, sinks the gate charge
 XPUL vsl pgate avdd avdd sg13_hv_pmos w=8u l=2u m=14
 XFL vss vgsl vsl vsl sg13_hv_pmos w=20u l=0.45u ng=2 m=14
-XCSL vsl vss cap_cmim w=200u l=200u $ 60 pF
+XCSL vsl vss cap_cmim w=100u l=50u m=8 $ 60 pF
 .ends bias

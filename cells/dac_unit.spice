@@ -17,17 +17,7 @@ XSCA bn   s   ncc vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m={m} $ the kit's minimum
 XSCB bp   sb  ncc vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m={m} $ as sca
 
 * top cascodes
-XTP  outp vbt bp  vss sg13_hv_nmos w=1u   l=0.45u ng=1 m={m} $ near weak inversion at 1.57 uA for gm
-XTN  outn gn  bn  vss sg13_hv_nmos w=1u   l=0.45u ng=1 m={m} $ as tp
-
-* wire loads per unit, from the kit's capacitance per length for the drawn floorplan
-Xwbp  bp   vss cparasitic c={3.4f*m} $ 23 um of metal2 strap, 9 um of metal1, 12 um of channel track
-Xwbn  bn   vss cparasitic c={3.5f*m} $ 23 um of metal2 strap, 10 um of metal1, 12 um of channel track
-Xwnc  nc   vss cparasitic c={3.9f*m} $ 23 um of metal2 strap, 14 um of metal1, 12 um of channel track
-Xwncc ncc  vss cparasitic c={3.6f*m} $ 23 um of metal2 strap, 11 um of metal1, 12 um of channel track
-Xws   s    vss cparasitic c={3.8f*m} $ 23 um of metal2 strap, 10 um of gate poly, 12 um of channel track
-Xwsb  sb   vss cparasitic c={3.8f*m}
-Xwop  outp vss cparasitic c={1.3f*m} $ 12 um share of the 0.5 um metal4 column bus, 6 um of metal1
-Xwon  outn vss cparasitic c={1.3f*m}
+XTP  outp vbt bp  vss sg13_hv_nmos w=2u   l=0.45u ng=2 m={m} $ most gm per branch capacitance at 1.57 uA, bp on the shared diffusion
+XTN  outn gn  bn  vss sg13_hv_nmos w=2u   l=0.45u ng=2 m={m} $ as tp
 
 .ends dac_unit

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first cut was built, with its cause and the fix.
+Each failure met while the converter was built, with its cause and the fix.
 Figures are from the schematic, simulated by
 ``signoff sim signoff/tolvex.toml BENCH --corner CORNER`` with the bench and
 corner named beside them.
@@ -139,42 +139,120 @@ spaces large arrays at 0.29 um, trims the pads and extends the buses.
 
 Settling of the drawn array
 ---------------------------
-On the merged extraction of the drawn array the full-scale step settles in
+On the merged extraction of the first drawing the full-scale step settled in
 3.54 ns at tt and 4.66 ns at slow_hot (``signoff sim`` of the step bench with
 the array's layout key, extracted array), against 1.95 ns at tt on the
-schematic with the first wire estimates. The clock-to-crossing part grows
-only from 0.56 to 0.68 ns at tt. The rest is two tails. After a down step,
+schematic with the first wire estimates. The clock-to-crossing part grew
+only from 0.56 to 0.68 ns at tt. The rest was two tails. After a down step,
 bp rises by about 160 mV to the level that TP needs at complementary current,
-and TP, in moderate inversion at 1.57 uA a unit, charges it slowly: bp0 carries
-213 fF of wiring, 45 fF of it to bn0, so the tail has a time constant of about
-0.7 ns at slow_hot. A second, smaller tail of the opposite sign follows the
-vsh droop, which grows from 14 to 21 mV with the extracted gate lines.
+and TP, in moderate inversion at 1.57 uA a unit, charged it slowly: bp0
+carried 213 fF of wiring, 45 fF of it to bn0, because each branch node joined
+both columns of its segment through a channel track up to 15 column pitches
+long, with its strap 0.9 um from its neighbours. That tail had a time
+constant of about 0.7 ns at slow_hot. A second, smaller tail of the opposite
+sign followed the vsh droop, which grew from 14 to 21 mV with the extracted
+gate lines.
 
-Three changes were tried on the extracted netlist at slow_hot (settle_down
-and settle_up from the step bench's record, extracted array):
+Three single changes were tried on the extracted netlist at slow_hot first
+(settle_down and settle_up from the step bench's record): level-shifter drive
+doubled gave 4.54 ns, because the crossing moves by 0.1 ns only and the tail
+stays; TP and TN at 3 um gave 4.30 and 3.9 ns; branch wiring halved gave 3.90
+and 4.04 ns, because the opposite tail is no longer cancelled.
 
-* level-shifter drive doubled: 4.54 ns, because the crossing moves by 0.1 ns
-  only and the tail stays;
-* TP and TN at 3 um: 4.30 ns after the down step, 3.9 ns after the up step;
-* branch-node wiring halved: 3.90 ns after the down step, 4.04 ns after the up
-  step, because the opposite tail is no longer cancelled.
+The fix was made in the drawing and the circuit together:
 
-No single change closes the gap, so the transistor rows stay on the schematic,
-whose wire estimates from the kit's capacitance per length give 2.59 ns at tt
-and 3.53 ns at slow_hot. The row settling stays open with these figures, and
-the drawn array needs its branch wiring and the vsh decoupling reworked
-before the rows move onto its extraction.
+* each thermometer segment is two column halves whose branch and internal
+  nodes are their own, so a branch node carries only its own column's strap,
+  which runs straight to its own test cascode or branch-P dummy in the
+  channel; the schematics say the same (dac_array writes each thermometer
+  segment as two units of m = 16, and dac_array_mc follows);
+* the bp, bn and nc straps are spaced 1.9 to 3.0 um from their neighbours,
+  and the binary segments' bypass straps likewise;
+* TP and TN are 2 um in two fingers with the branch node on the shared middle
+  diffusion, 0.95 mS for 32 units at complementary current at slow_hot
+  against 0.77 mS at 1 um.
+
+These took settle_ns at slow_hot from 4.66 to 3.59 ns. The tail then left
+after a down step was the kick from the top cascodes' gates into vbt, which
+the wider TP doubled, so the vbt decoupling went from 9.6 to 39 pF: 24, 39,
+47 and 78 pF gave 3.31, 3.23, 3.21 and 3.17 ns. More vsh decoupling (2 and 3
+times) made it worse, 3.30 to 3.35 ns, so vsh keeps 101 pF. The step now
+settles in 2.70 ns at tt, 2.73 ns at slow_cold, 3.23 ns at slow_hot and
+2.25 ns at fast_cold (``signoff sim signoff/tolvex.toml step``, extracted
+array).
+
+Start-up with a large vbt capacitor
+-----------------------------------
+With 78 pF on vbt the bias missed the start-up row: 2.91 % at slow_cold,
+2.45 % at slow_hot and 1.92 % at tt 5 us after the AVDD ramp (powerup,
+schematic bias), because XPT charges vbt through the 12.7 kohm of XRT. Four
+times the XPT current with the replica scaled to match passed at slow_hot but
+stopped on "timestep too small" at slow_cold. At 39 pF the worst error is
+0.041 % (slow_cold).
+
+Via pad beside a segment break
+------------------------------
+The new bn via pad on TN's upper bar came within 0.12 um of the next unit's
+strap where a binary segment ends in the centre columns (M2.b, both views).
+The break now sits at the bottom of a segment's first unit.
+
+Test cascode current read with the wrong sign
+---------------------------------------------
+The merged extraction writes each TN with its branch net as drain and outn
+as source. The testmux measurement negated ids for such devices and read
+segment 0 as -251 uA against +251 uA (testmux, tt, extracted array). PSP's
+ids is the channel current from whichever terminal acts as drain, so it now
+adds the ids of every TN finger without a sign.
+
+Operating points of the zout bench
+----------------------------------
+Each of the zout bench's 256 codes solves its operating point through gmin
+stepping, 337 iterations of about 9 ms at tt (4,731 equations, nine tenths of
+the time in device evaluation), because ngspice sets the circuit up again for
+every analysis command and clears the previous solution. The routes tried
+(zout, tt, schematic):
+
+* a short transient to the code before the sp analysis: the transient redoes
+  the operating point (551 iterations) and sp then another (337);
+* nodesets on all 514 named nodes from the code's own operating point: 10
+  iterations, but from a neighbouring code's state Newton fails even with
+  itl1 = 400, and nodesets on the 228 nodes that do not follow the code fall
+  back on gmin stepping, so this needs a state per code that ngspice cannot
+  carry between analyses without parsing the deck again (about 4 s a code);
+* optran from zero (timestep too small), source stepping (singular matrix)
+  and the fixed gmin ladder (gminsteps = 4) fail;
+* the gmin factor: 10 gives about 315 iterations a code, 3 gives 181, 5
+  gives 161 and 5 with itl2 = 25 gives 157, while 6 and 8 give 260 and 316.
+
+The bench keeps gminfactor = 5 and itl2 = 25, 8.1 CPU minutes at tt against
+14 before and 2 as the target, with every impedance within 1.9e-6 of the
+previous run. A .nodeset on a node driven only by a voltage source makes
+ngspice with KLU stop with "doAnalyses: out of memory".
+
+Time steps of the transient benches
+-----------------------------------
+function and sfdr take about 180 time points a period, a quarter of them
+rejected, almost all at the two clock edges and limited by truncation error.
+A trtol of 100 instead of 7 took function from 630 to 225 s at tt with the
+figure within 0.0004 LSB (20 and 50 gave 463 and 375 s). A longer maximum step
+(400 ps) moved function's error by 0.0047 LSB, because the samples fall in the
+settling tails, so it stays at 100 ps. testmux runs with trtol 70 (200 moves
+b0's figure by 0.005 %), and the stress bench with reltol 1e-3 and trtol 50.
+The CPU times of one run at tt went from 10.5 to 3.7 minutes for function,
+from 23.1 to 10.5 for sfdr, from 8.1 to 5.7 for testmux and from 5.9 to 3.5
+for stress (schematic array, ``signoff sim`` of each bench, times read from
+ngspice on a shared machine, where repeated runs differ by about 13 %).
 
 DC sweep convergence
 --------------------
-Every fallback of the linearity deck costs 400 to 560 Newton iterations,
-because ngspice's dynamic gmin stepping starts from zero rather than from the
-previous code. The kit's PSP103 model has no voltage limiting, so a code step
-that flips a chain of about 15 saturated stages (decoder, delay cell, buffer,
-latch, level shifter, switches) moves nodes by tens of volts in the first
-Newton steps, and the matrix goes singular at nodes that do not float.
-Four routes were tried on codes 0 to 16 at tt (unmerged array, seed 1,
-schematic), against 5 fallbacks, 3,881 iterations and 179 s as landed:
+As a DC sweep, every fallback of the linearity deck cost 400 to 560 Newton
+iterations, because ngspice's dynamic gmin stepping starts from zero rather
+than from the previous code. At a level-shifter flip the circuit passes a
+fold, where Newton from the previous code cannot jump to the other branch,
+and the kit's PSP103 model has no voltage limiting to hold its first steps
+near. Four DC routes were tried on codes 0 to 16 at tt (unmerged array, seed
+1, schematic), against 5 fallbacks, 3,881 iterations and 179 s as then
+landed:
 
 * itl2 of 60: 7 fallbacks, 6,140 iterations, 209 s, because failed steps
   cycle rather than converge slowly;
@@ -187,9 +265,43 @@ schematic), against 5 fallbacks, 3,881 iterations and 179 s as landed:
   codes, but a full sweep at seed 2 reached 147 fallbacks after 44 CPU
   minutes.
 
-None reaches the 2 CPU minutes a sample that the 40 runs in CI need, so dnl
-and inl stay open. A continuation that starts its fallback from the previous
-solution, or a MOS model with voltage limiting, is what the sweep needs.
+The sweep is now a transient that continues from the previous code. The codes
+run in Gray order, one 1 us plateau a code after a 2 us lead-in at code 0,
+with each bit ramped in 0.5 ns through its 100 ohm and clk held high. A pwl
+source puts breakpoints 0, 0.5, 1 and 1.5 ns into every edge, so the steps
+stay at 0.2 ns or less while the flip runs down the chain, and trtol = 1e6
+lets the steps double after it up to 0.5 us. Each code is read at the end of
+its plateau. Against an op from zero at codes 0, 31, 32, 127, 128 and 255
+(same netlist and seed) the plateau ends differ by 0.01 uV at most, under
+4e-6 LSB. Four runs (tt, two samples; slow_cold and fast_cold, one each)
+needed no gmin stepping, rejected no step and measured all 256 codes, in
+33,000 to 35,000 iterations, about 137 a code: 60 for the flip and the rest
+for about 20 quiet steps. That is 11 CPU minutes a sample on a quiet machine
+(21 to 25 on the shared one), against the 2 minutes that 40 runs in CI need,
+so dnl and inl stay open.
+
+Transient forms that failed on the way (linearity, tt, schematic):
+
+* pulse bit sources with 1 ns edges and 100 ns or 50 ns plateaus: 94 and 97
+  iterations a code, robust but dear;
+* bits stepping at one breakpoint a plateau (64 ns plateau, 20 ns maximum
+  step): the flip had to happen in one 2 ns step, and the run stopped on
+  "timestep too small" at code 1 to 2;
+* 1 to 2 ns ramps with one breakpoint a plateau: at a 10 ns maximum step the
+  run stopped at 31 to 32, and at 4 ns it took 190 to 300 iterations a code;
+* a transient followed by op: op starts from zero again after a transient at
+  the same code (570 iterations each time);
+* pulse sources with 500 ns plateaus and a 250 ns maximum step, and a
+  repeated pwl as the breakpoint source: both lose edge-end breakpoints once
+  the steps are long, so a flip came in 25 ns steps and the run stopped;
+* breakpoints at both ends of a 1 ns edge only: one sample passed (27,160
+  iterations), the other stopped at step 56 in a 0.3 ns step;
+* truncation-error control (trtol 7): it passes that flip in steps of 10 to
+  50 ps, but took 9,107 iterations, about 570 a code, to get there.
+
+A failed transient step is retried from the failed iterate, because the OSDI
+models take the previous solution as their start, so one failure cascades to
+"timestep too small" and ends the run.
 
 Fragile first operating point
 -----------------------------

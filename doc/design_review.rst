@@ -153,14 +153,18 @@ the case is not closed yet.
      - high
      - Mend the DC convergence at its cause, so that each code converges from
        the previous one in about 25 iterations, with no ideal source in place
-       of a block.
+       of a block. The sweep is now a stepped transient from the previous
+       code with no gmin stepping, but it takes about 137 iterations a code,
+       so the rows are still outside CI.
      - rows dnl and inl at four corners, the README's cost table
      - yes, open
    * - 15
      - The zout deck solves 256 operating points from scratch, each through
        gmin stepping, 350 to 475 s a corner.
      - medium
-     - The same mend, each code from the previous code's solution.
+     - The same mend, each code from the previous code's solution. ngspice
+       clears the solution between analyses, so each code still steps gmin,
+       now with a factor of 5 (157 iterations a code instead of 337).
      - row zout, the cost table
      - yes, open
    * - 16
@@ -208,11 +212,12 @@ the case is not closed yet.
        extraction rules, so the extracted buses can take most of the settling
        margin at slow_hot.
      - medium-high
-     - Wire loads from the kit's figures in dac_unit, an outp and outn pair for
-       every two columns with no Metal3 beneath, and each segment joined in one
-       channel.
+     - An outp and outn pair for every two columns with no Metal3 beneath,
+       each thermometer column's branch nodes kept to its own column and led
+       straight to its channel, and spaced branch straps. The estimated wire
+       loads went once the rows moved onto the extraction.
      - row settling on the extracted array, wiring_fF of dac_array
-     - yes, open
+     - yes
    * - 22
      - Magic extracts every finger as a device, so the unmerged view of the
        drawing holds far more devices than dac_array_mc, and dummies that abut
@@ -233,7 +238,7 @@ the case is not closed yet.
        under 0.5 mV, and one resistance extraction of the unmerged view as a
        recorded make target.
      - dnl at slow_cold on a resistance extraction, recorded
-     - no
+     - yes, open (the extraction runs, its sweep has not been run)
    * - 24
      - The sfdr bench's tone phase sits on a peak of the ideal SFDR one grid
        step wide, so a model that makes its own tone can miss by 3.6 dB.
@@ -255,7 +260,6 @@ the case is not closed yet.
      - The bias writes single cap_cmim devices of 9.6 to 100 pF, while the
        kit's MIM PCell is limited to 8 pF a device.
      - low
-     - The decoupling is written as arrays of MIM units of 8 pF or less when
-       the bias is drawn.
+     - The decoupling is written as arrays of MIM units of 8 pF or less.
      - the bias's own layout, when drawn
-     - no
+     - no (written as units, not drawn)

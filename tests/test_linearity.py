@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from tolvex import MeasurementError, NoValue
-from tolvex.linearity import dnl_inl, in_code_order, worst
+from tolvex.linearity import dnl_inl, in_code_order, main, worst
 
 
 def ramp(step=2.51e-3, count=256):
@@ -75,7 +75,44 @@ def test_code_order_is_kept_either_way_round():
     assert list(in_code_order([0, 1, 2], [4.0, 5.0, 6.0], count=3)) == [4.0, 5.0, 6.0]
 
 
-@pytest.mark.parametrize("codes", [[0, 1, 1], [0, 1, 3], [0, 1], [0, 1.5, 2], [0, 1, np.nan]])
+def test_codes_read_from_bit_levels_keep_their_order():
+    codes = np.array([2 + 1e-12, 1 - 4e-15, 3e-15])
+    assert list(in_code_order(codes, [6.0, 5.0, 4.0], count=3)) == [4.0, 5.0, 6.0]
+
+
+@pytest.mark.parametrize("codes", [[0, 1, 1], [0, 1, 3], [0, 1], [0, 1.5, 2], [0, 1.002, 2], [0, 1, np.nan]])
 def test_sweeps_that_miss_or_repeat_a_code_fail(codes):
     with pytest.raises(MeasurementError):
         in_code_order(codes, np.arange(len(codes), dtype=float), count=3)
+
+
+def write_record(folder, codes, levels, header="code vdiff"):
+    rows = "".join(f" {code:.15e}  {level:.15e}\n" for code, level in zip(codes, levels))
+    (folder / "linearity.dat").write_text(f" {header}\n{rows}")
+
+
+def test_record_of_plateau_ends_gives_the_figures(tmp_path, monkeypatch, capsys):
+    levels = ramp()
+    levels[128:] += 2.51e-3
+    codes = np.arange(256) + 1e-13
+    write_record(tmp_path, codes, levels)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["dnl_lsb"]) == pytest.approx(2 * 255 / 256 - 1, rel=1e-6)
+    assert int(printed["dnl_code"]) == 128
+    assert float(printed["inl_lsb"]) == pytest.approx(127 / 256, rel=1e-6)
+
+
+@pytest.mark.parametrize("header", ["code level", "time vdiff"])
+def test_record_without_its_columns_fails(tmp_path, monkeypatch, header):
+    write_record(tmp_path, np.arange(256), ramp(), header)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        main()
+
+
+def test_missing_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        main()

@@ -91,10 +91,10 @@ xtt tpad gn bn vss sg13_hv_nmos w=1u l=0.45u
 .ends
 """
     probes = tn_probes(hv_devices(text), segments=2)
-    assert probes == [[(1, "@n.xdut.xarray.xu0.xtn.nsg13_hv_nmos[ids]")], [(1, "@n.xdut.xarray.xu1.xtn.nsg13_hv_nmos[ids]")]]
+    assert probes == [["@n.xdut.xarray.xu0.xtn.nsg13_hv_nmos[ids]"], ["@n.xdut.xarray.xu1.xtn.nsg13_hv_nmos[ids]"]]
 
 
-def test_extracted_tn_with_drain_on_the_branch_reads_negated_and_fingers_add():
+def test_extracted_tn_fingers_add_in_either_terminal_order():
     from tolvex.stress import hv_devices
     from tolvex.testmux import deck, tn_probes
 
@@ -105,11 +105,11 @@ def test_extracted_tn_with_drain_on_the_branch_reads_negated_and_fingers_add():
         "xm3 bn1 gn1 tpad vss sg13_hv_nmos w=1u l=0.45u",
     ])
     probes = tn_probes(hv_devices(array_netlist(body)), segments=2)
-    assert probes[0] == [(-1, "@n.xdut.xarray.xm0.nsg13_hv_nmos[ids]")]
-    assert sorted(probes[1]) == [(-1, "@n.xdut.xarray.xm2.nsg13_hv_nmos[ids]"), (1, "@n.xdut.xarray.xm1.nsg13_hv_nmos[ids]")]
+    assert probes[0] == ["@n.xdut.xarray.xm0.nsg13_hv_nmos[ids]"]
+    assert sorted(probes[1]) == ["@n.xdut.xarray.xm1.nsg13_hv_nmos[ids]", "@n.xdut.xarray.xm2.nsg13_hv_nmos[ids]"]
     text = deck(probes, {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"})
-    assert "let itn0 = 0 - @n.xdut.xarray.xm0.nsg13_hv_nmos[ids]" in text
-    assert "let itn1 = 0 + @n.xdut.xarray.xm1.nsg13_hv_nmos[ids] - @n.xdut.xarray.xm2.nsg13_hv_nmos[ids]" in text
+    assert "let itn0 = @n.xdut.xarray.xm0.nsg13_hv_nmos[ids]\n" in text
+    assert "let itn1 = @n.xdut.xarray.xm1.nsg13_hv_nmos[ids] + @n.xdut.xarray.xm2.nsg13_hv_nmos[ids]\n" in text
 
 
 def test_missing_tn_fails():
@@ -119,3 +119,15 @@ def test_missing_tn_fails():
     body = "xm0 bn0 gn0 outn vss sg13_hv_nmos w=1u l=0.45u m=32\nxm1 bn1 gn1 tpad vss sg13_hv_nmos w=1u l=0.45u"
     with pytest.raises(MeasurementError, match="segment 1"):
         tn_probes(hv_devices(array_netlist(body)), segments=2)
+
+def test_tn_on_an_extracted_branch_net_is_found():
+    from tolvex.stress import hv_devices
+    from tolvex.testmux import tn_probes
+
+    body = "\n".join([
+        "xm0 net_43_62 gn0 outn vss sg13_hv_nmos w=1u l=0.45u m=32",
+        "xm1 outn gn1 net_5_7 vss sg13_hv_nmos w=1u l=0.45u m=16",
+        "xm2 net_5_7 gt1 tpad vss sg13_hv_nmos w=1u l=0.45u",
+    ])
+    probes = tn_probes(hv_devices(array_netlist(body)), segments=2)
+    assert probes == [["@n.xdut.xarray.xm0.nsg13_hv_nmos[ids]"], ["@n.xdut.xarray.xm1.nsg13_hv_nmos[ids]"]]

@@ -25,6 +25,9 @@ DECK = """* sfdr at {corner}
 xdut d0 d1 d2 d3 d4 d5 d6 d7 clk ten {tsel_pins} iref outp outn tpad avdd dvdd 0 tolvex_top
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
+* trtol 100 rather than ngspice's 7 takes half the time and moves the tone figure by less
+* than 0.01 dB at tt and slow_hot
+.option trtol=100
 .control
 set wr_vecnames
 set wr_singlescale

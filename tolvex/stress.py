@@ -24,8 +24,9 @@ DECK = """* stress, {run} run at {corner}
 .include {root}/cells/tolvex_top.spice
 {sources}
 * At this tolerance peaks near 3 V read 5 mV low, against 0.3 V of margin, in 40 % of the
-* time that the sign-off tolerance takes.
-.option reltol=1e-3
+* time that the sign-off tolerance takes. trtol 50 rather than ngspice's 7 takes another 40 %
+* off and moves the worst oxide voltage by 1.4 mV.
+.option reltol=1e-3 trtol=50
 xdut d0 d1 d2 d3 d4 d5 d6 d7 clk ten {tsel_pins} iref outp outn tpad avdd dvdd 0 tolvex_top
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p

@@ -6,6 +6,14 @@ from pathlib import Path
 WEIGHTS = [32] * 7 + [16, 8, 4, 2, 1]
 NAMES = [f"t{k}" for k in range(7)] + ["b4", "b3", "b2", "b1", "b0"]
 SEGMENTS = range(len(WEIGHTS))
+THERMOMETER = range(7)
+
+
+def branch(k, j):
+    """Node suffix of unit j of segment k. A thermometer segment is two column halves with nodes of their own."""
+    if k in THERMOMETER:
+        return f"{k}{'a' if j < WEIGHTS[k] // 2 else 'b'}"
+    return f"{k}"
 
 
 def ports():
@@ -27,25 +35,21 @@ def netlist():
     for k, weight in enumerate(WEIGHTS):
         lines += ["", f"* {NAMES[k]}"]
         for j in range(weight):
+            node = branch(k, j)
             lines.append(
-                f"Xu{k}_{j} bp{k} bn{k} outp outn s{k} sb{k} vbn vbc vbt gn{k} na{k} nc{k} nca{k} ncc{k} vss dac_unit"
+                f"Xu{k}_{j} bp{node} bn{node} outp outn s{k} sb{k} vbn vbc vbt gn{k} "
+                f"na{node} nc{node} nca{node} ncc{node} vss dac_unit"
             )
 
     # test cascodes and dummies stay merged because their mismatch does not reach the outputs
     lines += ["", "* test cascodes and off dummies"]
     for k, weight in enumerate(WEIGHTS):
-        lines.append(f"XTT{k} tpad gt{k} bn{k} vss sg13_hv_nmos w=1u l=0.45u ng=1 m={weight}")
-        lines.append(f"XTD{k} tpad vlo bp{k} vss sg13_hv_nmos w=1u l=0.45u ng=1 m={weight}")
+        for node in sorted({branch(k, j) for j in range(weight)}):
+            m = weight // 2 if k in THERMOMETER else weight
+            lines.append(f"XTT{node} tpad gt{k} bn{node} vss sg13_hv_nmos w=1u l=0.45u ng=1 m={m}")
+            lines.append(f"XTD{node} tpad vlo bp{node} vss sg13_hv_nmos w=1u l=0.45u ng=1 m={m}")
 
-    lines += [
-        "",
-        "* output and pad buses",
-        "Xwop outp vss cparasitic c=50f",
-        "Xwon outn vss cparasitic c=50f",
-        "Xwtp tpad vss cparasitic c=120f",
-        "",
-        ".ends dac_array_mc",
-    ]
+    lines += ["", ".ends dac_array_mc"]
     return "\n".join(lines) + "\n"
 
 

@@ -2,6 +2,7 @@
 """Draw the unit array of dac_array with the kit's PCells and write its GDS views."""
 
 import argparse
+import itertools
 import os
 import sys
 from pathlib import Path
@@ -27,15 +28,17 @@ CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 UNIT_W = 29.5
 LANE_W = 5.0
 GATE_X = {"vbn": 0.6, "vbc": 12.4, "vbt": 14.6, "gn": 15.8, "s": 17.0, "sb": 18.2}
-DRAIN_X = {"na": 13.0, "nca": 13.6, "nc": 19.4, "ncc": 22.0, "bp": 23.2, "bn": 24.4}
+# the branch straps stand 2 to 3 um clear of every other strap, because their coupling sets the
+# branch-node pole at complementary current
+DRAIN_X = {"na": 13.0, "nca": 13.6, "nc": 20.0, "ncc": 22.0, "bp": 24.2, "bn": 27.2}
 STRAP_X = {**GATE_X, **DRAIN_X}
 VSS_X = (4.6, 8.6)
-BYPASS_X = {"bp": 9.2, "bn": 9.8, "s": 10.4, "sb": 11.0, "gn": 11.6}
-FREE_X = {"near": (1.2, 4.2), "far": (25.0, 29.0)}
+BYPASS_X = {"bp": 1.9, "bn": 28.6, "s": 9.4, "gn": 10.4, "sb": 11.4}
 LANE_BUS = {"outp": 1.0, "outn": 4.0}
 GLOBALS = ["vbn", "vbc", "vbt"]
 SEGMENT_NODES = ["na", "bp", "nc", "nca", "bn", "ncc", "s", "gn", "sb"]
-EXTERNAL_NODES = ["bp", "bn", "s", "gn", "sb"]
+EXTERNAL_NODES = ["bp", "s", "gn", "sb", "bn"]
+GATE_NODES = ["s", "gn", "sb"]
 SPACED = {"bp", "bn", "nc", "ncc", "s", "sb"}
 
 # device rows from the bottom: name, w, l, ng, x, even fingers' net, odd fingers' net, gate
@@ -49,8 +52,8 @@ ROWS = [
     ("SB", 1.5, 0.45, 2, 20.8, "nc", "bn", "sb"),
     ("SCA", 0.3, 0.45, 1, 20.8, "ncc", "bn", "s"),
     ("SCB", 0.3, 0.45, 1, 20.8, "ncc", "bp", "sb"),
-    ("TP", 1.0, 0.45, 1, 25.4, "bp", "outp", "vbt"),
-    ("TN", 1.0, 0.45, 1, 25.4, "bn", "outn", "gn"),
+    ("TP", 2.0, 0.45, 2, 25.4, "outp", "bp", "vbt"),
+    ("TN", 2.0, 0.45, 2, 25.4, "outn", "bn", "gn"),
 ]
 
 WEIGHTS = [32] * 7 + [16, 8, 4, 2, 1]
@@ -186,7 +189,7 @@ PLACES, UNIT_H = row_places()
 
 
 def unit_cell(drawing, kind):
-    """kind is unit, unit_cut (segment straps stop short of the top) or dummy (every terminal on vss)."""
+    """kind is unit, unit_cut (segment straps start above the bottom) or dummy (every terminal on vss)."""
     cell = drawing.layout.create_cell({"unit": "array_unit", "unit_cut": "array_unit_cut", "dummy": "array_dummy"}[kind])
     dummy = kind == "dummy"
     spine = GATE_X["vbn"]
@@ -229,9 +232,10 @@ def unit_cell(drawing, kind):
         drawing.box(cell, "Metal1", spine - 0.2, y_low, spine + 0.2, y_high)
         return cell
 
-    top_cut = 0.3 if kind == "unit_cut" else 0.0
+    # the break sits at the bottom, because the tn via pad on bn reaches within 0.12 um of the top
+    bottom_cut = 0.3 if kind == "unit_cut" else 0.0
     for net, x in STRAP_X.items():
-        drawing.box(cell, "Metal2", x - 0.15, 0, x + 0.15, UNIT_H - (top_cut if net in SEGMENT_NODES else 0))
+        drawing.box(cell, "Metal2", x - 0.15, bottom_cut if net in SEGMENT_NODES else 0, x + 0.15, UNIT_H)
     drawing.box(cell, "Metal2", VSS_X[0], 0, VSS_X[1], UNIT_H)
     return cell
 
@@ -267,10 +271,6 @@ class Floorplan:
         x1, x2 = self.x(c, a), self.x(c, b)
         return min(x1, x2), max(x1, x2)
 
-    def free(self, c, name):
-        """An x range of column c that no strap or bypass crosses."""
-        return self.span(c, *FREE_X[name])
-
 
 def build(drawing, name):
     fp = Floorplan()
@@ -284,7 +284,7 @@ def build(drawing, name):
             segment = fp.segment.get((c, r))
             if segment is None:
                 kind = "dummy"
-            elif fp.segment.get((c, r + 1), segment) != segment:
+            elif fp.segment.get((c, r - 1), segment) != segment:
                 kind = "unit_cut"
             else:
                 kind = "unit"
@@ -302,22 +302,26 @@ def build(drawing, name):
             track_y[key] = top_edge + names[key] if side == "top" else bottom_edge - names[key]
     points = {key: [] for key in track_y}
 
+    risers = {"top": [], "bottom": []}
+
     def strap(x, y_from, key):
         y_to = track_y[key]
         d.box(top, "Metal2", x - 0.15, y_from, x + 0.15, y_to + (0.2 if y_to > y_from else -0.2))
         d.via(top, 1, x, y_to)
         points[key].append(x)
+        risers["top" if y_to > y_from else "bottom"].append((x - 0.15, x + 0.15))
 
     # bias straps of every active column rise to the top channel
     for c in range(16):
         for net in GLOBALS:
             strap(fp.x(c, GATE_X[net]), 0, ("global", net))
 
-    # segment straps leave the array into their own channel
+    # each column of a thermometer segment keeps its own internal and branch nodes, and only its
+    # gates leave the array into the segment's channel
     for k in range(7):
         side = "top" if k in TOP_SEGMENTS else "bottom"
         for c in (k, 15 - k):
-            for net in SEGMENT_NODES:
+            for net in GATE_NODES:
                 y_from = 16 * UNIT_H - 0.5 if side == "top" else 0.5
                 strap(fp.x(c, STRAP_X[net]), y_from, (k, net))
     for c in (7, 8):
@@ -328,7 +332,7 @@ def build(drawing, name):
 
     # middle binary segments: their columns joined across on metal3, then bypass tracks to a channel
     def jumper(r, j, x1, x2):
-        y = r * UNIT_H + 2.0 + j * 0.7
+        y = r * UNIT_H + 2.0 + j * 0.9
         d.box(top, "Metal3", min(x1, x2) - 0.2, y - 0.15, max(x1, x2) + 0.2, y + 0.15)
         d.via(top, 1, x1, y)
         d.via(top, 1, x2, y)
@@ -346,7 +350,13 @@ def build(drawing, name):
             strap(x, y, (segment, net))
 
     # test cascodes and branch-P dummies in the channels
-    lines = {side: channel_devices(d, top, fp, side, track_y, points) for side in ("top", "bottom")}
+    for side in ("top", "bottom"):
+        risers[side] += [fp.span(c, *VSS_X) for c in range(-1, 17)]
+        for segment, role, c, weight in channel_wanted(side):
+            if segment < 7:
+                x = fp.x(c, STRAP_X["bn" if role == "TT" else "bp"])
+                risers[side].append((x - 0.15, x + 0.15))
+    lines = {side: channel_devices(d, top, fp, side, track_y, points, risers) for side in ("top", "bottom")}
     for net in ("tpad", "vlo"):
         x = side_x(fp, net)
         d.box(top, "Metal3", x - 0.25, lines["bottom"][net], x + 0.25, lines["top"][net])
@@ -377,7 +387,12 @@ def channel_tracks(side):
     track on each side."""
     keys = [("global", net) for net in GLOBALS] if side == "top" else []
     for segment in TOP_SEGMENTS if side == "top" else BOTTOM_SEGMENTS:
-        nodes = EXTERNAL_NODES if segment in (B4, B3, B2, B0) else SEGMENT_NODES
+        if segment < 7:
+            nodes = GATE_NODES
+        elif segment in (B4, B3, B2, B0):
+            nodes = EXTERNAL_NODES
+        else:
+            nodes = SEGMENT_NODES
         keys += [(segment, net) for net in nodes]
     offsets, cursor = {}, 1.0
     for key in keys:
@@ -392,55 +407,95 @@ def channel_depth(side):
     return max(channel_tracks(side).values()) + TRACK_PITCH
 
 
-def device_places(fp, side):
-    """(segment, TT or TD, x of the device, x of its source stub) for one channel. A source stub
-    runs down to the tracks, so it must sit where no column strap rises."""
-    def left(c):
-        return "far" if fp.mirrored(c) else "near"
-
-    def right(c):
-        return "near" if fp.mirrored(c) else "far"
-
+def channel_wanted(side):
+    """(segment, TT or TD, column, weight) of every device in one channel. Each column of a thermometer
+    segment has a TT half in the segment's channel and a TD half in the other one, both on its own
+    branch straps."""
     wanted = []
     for k in range(7):
-        if (k in TOP_SEGMENTS) == (side == "top"):
-            wanted += [(k, "TT", k, left(k)), (k, "TD", 15 - k, left(15 - k))]
-    small = {"top": [(B1, 7, 8), (B3, 10, 10), (B2, 5, 5)], "bottom": [(B0, 7, 7), (B4, 8, 9)]}[side]
+        role = "TT" if (k in TOP_SEGMENTS) == (side == "top") else "TD"
+        wanted += [(k, role, c, WEIGHTS[k] // 2) for c in (k, 15 - k)]
+    small = {"top": [(B1, 7, 8), (B3, 8, 7), (B2, 7, 8)], "bottom": [(B0, 7, 7), (B4, 8, 8)]}[side]
     for segment, c_tt, c_td in small:
-        wanted += [(segment, "TT", c_tt, left(c_tt)), (segment, "TD", c_td, right(c_td) if c_tt == c_td else left(c_td))]
+        wanted += [(segment, "TT", c_tt, WEIGHTS[segment]), (segment, "TD", c_td, WEIGHTS[segment])]
+    return wanted
+
+
+def device_width(weight):
+    return weight * 0.83 + 0.3
+
+
+def device_places(fp, side, risers):
+    """(segment, role, column, weight, x of the device, x of its source stub, whether the stub is a
+    column strap). A stub that runs down to the tracks must sit where no strap rises."""
+    def free(x):
+        return all(x + 0.15 + 0.5 <= low or x - 0.15 - 0.5 >= high for low, high in risers)
+
+    by_column = {}
+    for segment, role, c, weight in channel_wanted(side):
+        by_column.setdefault(c, []).append((segment, role, c, weight))
     places = []
-    for segment, role, c, name in wanted:
-        low, high = fp.free(c, name)
-        x0 = max(low + 0.1, fp.left[c] + 1.3)
-        places.append((segment, role, x0, x0 + 0.3))
-    ordered = sorted((x0, x0 + WEIGHTS[segment] * 0.83 + 0.3) for segment, role, x0, stub in places)
+    for c, devices in sorted(by_column.items()):
+        limit = fp.left[c + 1] - 0.2
+        for order in itertools.permutations(devices):
+            cursor, placed = fp.left[c] + 1.3, []
+            for segment, role, _, weight in order:
+                width = device_width(weight)
+                if segment < 7:
+                    source = fp.x(c, STRAP_X["bn" if role == "TT" else "bp"])
+                    x0 = max(cursor, source + 0.5 - width)
+                    if x0 > source - 0.5:
+                        break
+                    placed.append((segment, role, c, weight, x0, source, True))
+                else:
+                    x0 = cursor
+                    for _ in range(400):
+                        if free(x0 + 0.3):
+                            break
+                        x0 = snap(x0 + 0.05)
+                    else:
+                        break
+                    placed.append((segment, role, c, weight, x0, x0 + 0.3, False))
+                cursor = x0 + width + 1.5
+            if len(placed) == len(order) and cursor - 1.5 <= limit:
+                places += placed
+                break
+        else:
+            raise RuntimeError(f"the {side} channel devices of column {c} do not fit")
+    ordered = sorted((x0, x0 + device_width(weight)) for _, _, _, weight, x0, _, _ in places)
     for (_, end), (start, _) in zip(ordered, ordered[1:]):
         if start - 1.0 < end + 0.5:
             raise RuntimeError(f"channel devices overlap near x = {start:.1f}")
     return places
 
 
-def channel_devices(d, top, fp, side, track_y, points):
+def channel_devices(d, top, fp, side, track_y, points, risers):
     sign = 1 if side == "top" else -1
     base = 17 * UNIT_H if side == "top" else -UNIT_H
     y_device = base + sign * (channel_depth(side) + 2.2)
     y_tie = y_device - sign * 1.6
     y_tpad = y_device + sign * (1.0 + 0.54 + 1.5)
     y_vlo = y_tpad + sign * 1.5
-    y_edge = y_vlo + sign * 1.5
+    y_array = 16 * UNIT_H - 0.5 if side == "top" else 0.5
+    places = device_places(fp, side, risers[side])
+    test_segments = sorted({segment for segment, role, *_ in places if role == "TT"})
+    y_gate = {segment: y_vlo + sign * (1.5 + 1.0 * i) for i, segment in enumerate(test_segments)}
+    gates = {segment: [] for segment in test_segments}
     xs = []
-    for segment, role, x0, x_source in device_places(fp, side):
-        weight = WEIGHTS[segment]
-        right = x0 + weight * 0.83 + 0.3
+    for segment, role, c, weight, x0, x_source, column_strap in places:
+        right = x0 + device_width(weight)
         pins = d.device(top, x0, y_device, float(weight), 0.45, weight, (x0, right), (x0, right), x0 - 0.8,
                         flip=side == "bottom")
         if not x0 + 0.2 <= x_source <= right - 0.2:
             raise RuntimeError(f"source stub of {role}{segment} falls off the device")
-        net = "bn" if role == "TT" else "bp"
         d.via(top, 0, x_source, pins["lower"])
-        d.box(top, "Metal2", x_source - 0.15, pins["lower"], x_source + 0.15, track_y[(segment, net)])
-        d.via(top, 1, x_source, track_y[(segment, net)])
-        points[(segment, net)].append(x_source)
+        if column_strap:
+            d.box(top, "Metal2", x_source - 0.15, y_array, x_source + 0.15, pins["lower"])
+        else:
+            net = "bn" if role == "TT" else "bp"
+            d.box(top, "Metal2", x_source - 0.15, pins["lower"], x_source + 0.15, track_y[(segment, net)])
+            d.via(top, 1, x_source, track_y[(segment, net)])
+            points[(segment, net)].append(x_source)
 
         x_drain = right - 0.5
         d.via(top, 0, x_drain, pins["upper"])
@@ -449,13 +504,18 @@ def channel_devices(d, top, fp, side, track_y, points):
 
         x_gate = x0 - 0.8
         d.via(top, 0, x_gate, pins["gate"])
+        y_to = y_gate[segment] if role == "TT" else y_vlo
+        d.box(top, "Metal2", x_gate - 0.15, pins["gate"], x_gate + 0.15, y_to)
+        d.via(top, 1, x_gate, y_to)
         if role == "TT":
-            d.box(top, "Metal2", x_gate - 0.15, pins["gate"], x_gate + 0.15, y_edge)
-            d.label(top, "Metal2", f"gt{segment}", x_gate, y_edge - sign * 0.3)
-        else:
-            d.box(top, "Metal2", x_gate - 0.15, pins["gate"], x_gate + 0.15, y_vlo)
-            d.via(top, 1, x_gate, y_vlo)
+            gates[segment].append(x_gate)
         xs += [x_gate, right]
+
+    # one gate line for the test cascodes of each segment
+    for segment, x_gates in gates.items():
+        y = y_gate[segment]
+        d.box(top, "Metal3", min(x_gates) - 0.25, y - 0.25, max(x_gates) + 0.25, y + 0.25)
+        d.label(top, "Metal3", f"gt{segment}", min(x_gates), y)
 
     # substrate ties beside the devices, fed by the column vss straps
     tie = d.pcell("ptap1", w=um(fp.right_edge - 1.0), l="0.5u")
@@ -477,7 +537,7 @@ def output_lanes(d, top, fp):
     """An outp and outn bus on metal4 in each lane, joined on metal5 in the top ring row."""
     tp = ROWS.index(next(row for row in ROWS if row[0] == "TP"))
     tn = ROWS.index(next(row for row in ROWS if row[0] == "TN"))
-    bar = {"outp": PLACES[tp] + 1.0 + 0.37, "outn": PLACES[tn] + 1.0 + 0.37}
+    bar = {"outp": PLACES[tp] - 0.37, "outn": PLACES[tn] - 0.37}
     join = {"outp": 16 * UNIT_H + 2.5, "outn": 16 * UNIT_H + 8.0}
     lanes = []
     for p in range(8):

@@ -64,28 +64,28 @@ open in signoff/pending.
 ## The drawn array
 
 The unit array is drawn by tools/draw_array.py with the kit's PCells (`make layout`, into build/layout): 16 columns of
-16 units, 29.5 by 23.45 um each, inside a ring of 68 dummy units whose terminals are all on vss, 579.5 by 596.3 um
-(0.3455 mm2) in all. Each thermometer segment fills the column pair c and 15 - c, and the binary segments share the
-centre pair, b0 and b1 at its ends. A segment's units share na, nc, nca, ncc, bp and bn by abutment, and its two
-columns are joined in one channel, where its test cascode and branch-P dummy sit. Every pair of columns has its own
-Metal4 outp and outn buses with no Metal3 beneath, and vss runs down each column on Metal2 to TopMetal1 trunks.
+16 units, 29.5 by 23.45 um each, inside a ring of dummy units whose terminals are all on vss, 579.5 by 538.2 um
+(0.3119 mm2) in all. Each thermometer segment fills the column pair c and 15 - c, and the binary segments share the
+centre pair, b0 and b1 at its ends. Within a column the units of a segment share na, nc, nca, ncc, bp and bn by
+abutment. The two columns of a thermometer segment keep their own internal and branch nodes, so each column's branch
+straps run straight to its own test cascode and branch-P dummy in the segment's channel and only its switch gates and
+gn join the other column there. The schematics say the same: dac_array writes each thermometer segment as two column
+halves of 16 units. Every pair of columns has its own Metal4 outp and outn buses with no Metal3 beneath, and vss runs
+down each column on Metal2 to TopMetal1 trunks.
 
 ![unit array](doc/array_layout.png)
 
-signoff/dac_array.toml judges the drawing alone, and its last line in the CI run named under Results is
-`SIGNOFF PASS`. The drawing has zero DRC errors, both dac_array (segments with m) and dac_array_mc (every unit an
-instance) match it in LVS, the open-strap fault is caught by lvs, and the row zout on the drawn array alone holds at
-every corner.
-LVS compares the drawing with the cells less their estimated wire loads, which only the schematic simulations use.
-The command's own extraction keeps every finger, 6,990 devices (1,380 of them dummy fingers) and 3,044 capacitors,
-so `make layout` merges the parallel fingers of that extraction into the 144 devices of dac_array
-(tools/merge_extracted.py), which signoff checks against the schematic.
+signoff/dac_array.toml judges the drawing alone: zero DRC errors, an LVS match for dac_array (segments with m) and
+dac_array_mc (every unit an instance), the open-strap fault caught by lvs, and the row zout on the drawn array alone.
+The command's own extraction keeps every finger, 7,638 devices (1,518 of them dummy fingers with every terminal on
+vss) and 2,403 capacitors, so `make layout` merges the parallel fingers of that extraction into the 228 devices of
+dac_array (tools/merge_extracted.py), which signoff checks against the schematic.
 
-The transistor rows of signoff/tolvex.toml still simulate the schematic of the array, with wire loads from the kit's
-capacitance per length for the drawn floorplan. On the merged extraction the full-scale step settles in 3.54 ns at tt
-and 4.66 ns at slow_hot (`signoff sim` of the step bench with the array's layout key), because the extracted branch
-and gate wiring carries about twice the estimate. The design failures (Settling of the drawn array) give the cause and
-what was tried, and signoff/pending keeps the move onto the extraction open.
+The transistor rows of signoff/tolvex.toml simulate that merged extraction of the array, with the other blocks on
+their schematics. The linearity sweep still runs on the schematic of dac_array_mc, because the unmerged extraction
+would make each of its 40 runs about three times as long (signoff/pending). `make rc-extraction` extracts the unmerged
+view with resistance as well and runs the array's own code sweep at slow_cold on both views, to show what the drop on
+the vss network does to dnl.
 
 ## Sign-off
 
