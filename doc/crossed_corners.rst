@@ -73,3 +73,50 @@ settling takes 2.85 ns, and the same step at ff and 125 C with the corner's own
 supplies takes 2.75 ns, so the cause is temperature rather than the supply
 pairing. The step leaves a tail with a time constant of about 0.5 ns after
 the switches cross, whose cause was not traced at this case.
+
+On the drawn array
+------------------
+
+After the transistor rows moved onto the merged extraction of the drawn array,
+with TP and TN widened and the vbt decoupling raised, step and function ran
+again at every case, outside CI (``signoff sim signoff/tolvex.toml step
+function`` at slow_cold with ``--at vdd=3.6`` for case a and at fast_cold with
+``--at vdd=3.0 --at temp=125 --at dvdd=1.08`` for case b, and the uncommitted
+configuration with the two extra corners for cases c and d, each with the
+array's layout key). The block benches were not run again at these cases,
+so the table above stands for them as it was, on the first circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - step settle_ns
+     - step split (clock to crossing, crossing to settled)
+     - vsh droop
+     - function error_lsb
+   * - a
+     - 2.710 ns
+     - 0.817 ns, 1.893 ns
+     - 18.8 mV
+     - 0.147 LSB
+   * - b
+     - 3.023 ns
+     - 0.777 ns, 2.246 ns
+     - 21.0 mV
+     - 0.620 LSB
+   * - c
+     - 2.496 ns
+     - 0.792 ns, 1.704 ns
+     - 20.0 mV
+     - 0.150 LSB
+   * - d
+     - 2.487 ns
+     - 0.555 ns, 1.931 ns
+     - 18.8 mV
+     - 0.145 LSB
+
+Every case meets the specification's limits of 3.5 ns and 1 LSB, so again no
+case became a row. Case b stays the weakest: its function error is three to four times
+that of the locked corners (0.14 to 0.22 LSB in the CI run of the same
+circuit) and its settling is second only to slow_hot (3.23 ns). Its cause was
+not traced.

@@ -19,47 +19,49 @@ them.
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` in a fresh clone of commit 2d310da on 8 cores (`signoff run
-signoff/tolvex.toml`, all four corners). Only the planted b4 fault's patch and the documents changed after that
-commit. The figures are on the schematic of every block, with the array's wire loads estimated
-from the kit's capacitance per length for the drawn floorplan. The row on the drawn array comes from
-`signoff run signoff/dac_array.toml` in the same run, on its extraction. Limits are the specification's.
+Every figure below comes from one CI run, `.ci/run` in a fresh clone of commit f0f422b on 8 cores (`signoff run
+signoff/tolvex.toml`, all four corners), unless the row says otherwise. The transistor rows simulate the merged
+extraction of the drawn array with every other block on its schematic. (signoff's spec/values.csv labels these runs
+"schematic", although the netlist of each run holds the merged extraction of dac_array.) The row on the drawn array
+alone comes from `signoff run signoff/dac_array.toml` in the same run. Limits are the specification's.
 
 | Row | Specification's limit | tt | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| function_typ, error against the line through codes 0 and 255 | at most 1 LSB | 0.092 | | | | met |
-| function, the same at every corner | at most 1 LSB | 0.092 | 0.092 | 0.483 | 0.090 | met |
-| function_supplies, AVDD 3.0 and 3.6 V | at most 1 LSB | | 0.092, 0.091 | | 0.089, 0.090 | met |
-| settling, full-scale step to 0.5 LSB from the clk edge | at most 3.5 ns | 2.59 | 2.73 | 3.53 | 2.01 | missed at slow_hot |
-| settling_supplies, AVDD 3.0 and 3.6 V | at most 3.5 ns | | 2.73, 2.71 | | 2.02, 2.01 | met |
-| zout, output impedance spread at 50 MHz, loads removed | at most 15 % | 0.69 | 0.70 | 1.15 | 0.56 | met |
-| zout of the drawn array alone (extracted) | at most 15 % | 1.43 | 1.47 | 1.78 | 1.33 | met |
-| testmux, pad current against the TN current, worst segment | at most 1 % | 0.090 | 0.102 | 0.097 | 0.069 | met |
-| sfdr, 60.5 MHz, 31 cycles in 128 samples | at least 48 dBc | 61.29 | 61.29 | 61.24 | 61.29 | met |
+| function_typ, error against the line through codes 0 and 255 | at most 1 LSB | 0.175 | | | | met |
+| function, the same at every corner | at most 1 LSB | 0.175 | 0.145 | 0.221 | 0.144 | met |
+| function_supplies, AVDD 3.0 and 3.6 V | at most 1 LSB | | 0.145, 0.147 | | 0.145, 0.144 | met |
+| settling, full-scale step to 0.5 LSB from the clk edge | at most 3.5 ns | 2.70 | 2.73 | 3.23 | 2.25 | met |
+| settling_supplies, AVDD 3.0 and 3.6 V | at most 3.5 ns | | 2.73, 2.71 | | 2.26, 2.25 | met |
+| zout, output impedance spread at 50 MHz, loads removed | at most 15 % | 0.67 | 0.75 | 0.86 | 0.61 | met |
+| zout of the drawn array alone | at most 15 % | 0.66 | 0.70 | 0.82 | 0.60 | met |
+| testmux, pad current against the TN current, worst segment | at most 1 % | 0.24 | 0.30 | 0.30 | 0.21 | met |
+| sfdr, 60.5 MHz, 31 cycles in 128 samples | at least 48 dBc | 61.24 | 61.24 | 61.20 | 61.25 | met |
 | power, both supplies, 60.5 MHz full-scale tone | at most 22 mW | 17.24 | | | | met |
-| stress, largest hv gate-oxide voltage, function and test-mode runs | at most 3.3 V | | | | 2.978 | met |
-| startup, worst bias output 5 us after an AVDD ramp | at most 1 % | 0.0002 | 0.0003 | 0.0002 | 0.0003 | met |
-| dnl, DC sweep, unmerged array with mismatch | at most 0.5 LSB | (0.111) | | | | open, outside CI |
-| inl, the same sweep, end-point fit | at most 1.0 LSB | (0.124) | | | | open, outside CI |
+| stress, largest hv gate-oxide voltage, function and test-mode runs | at most 3.3 V | | | | 2.963 | met |
+| startup, worst bias output 5 us after an AVDD ramp | at most 1 % | 0.025 | 0.041 | 0.014 | 0.0009 | met |
+| dnl, code sweep, unmerged array with mismatch | at most 0.5 LSB | (0.111) | (0.070) | | (0.076) | open, outside CI |
+| inl, the same sweep, end-point fit | at most 1.0 LSB | (0.124) | (0.124) | | (0.131) | open, outside CI |
 | model_agreement, model against transistors | at most 3 dB | | | | | open, no model |
 | logic_bench, logic_reset, flow_drc, flow_setup, flow_hold | 0, 0, 0, 0 ns, 0 ns | | | | | open, no sequencer |
 | sfdr124 and comp_benefit (stretch) | 55 dBc, 8 dB | | | | | no model |
+
+The dac_array configuration of that run ended `SIGNOFF PASS`.
 
 function_supplies and settling_supplies are project rows. AVDD and DVDD vary independently, while the locked corners
 pair them one way only. stress and startup are project rows too. The worst oxide voltage is on a test cascode in test
 mode (tpad at 3.36 V against vlo on its gate), and the bias has no amplifier and no self-biased loop, so start-up is
 shown by the ramp alone. The ideal record at the sfdr bench's fixed tone phase gives 61.32 dBc (ideal_dbc), so the
-transistor figures sit within 0.09 dB of quantisation.
+transistor figures sit within 0.13 dB of quantisation.
 
-The settling row misses by 34 ps at slow_hot, where the step splits into 0.90 ns from the clk edge to the crossing of
-the t0 switch gates and 2.63 ns from there to 0.5 LSB, with a vsh droop of 16.8 mV (`signoff sim
-signoff/tolvex.toml step --corner slow_hot`, schematic). The function error at slow_hot (0.48 LSB) was not traced
-further. That bench samples 3.5 ns after each edge, which at slow_hot falls inside the step's tail.
+At slow_hot the step splits into 0.98 ns from the clk edge to the crossing of the t0 switch gates and 2.26 ns from
+there to 0.5 LSB, with a vsh droop of 19.8 mV (same CI run). The down step is the slower one, because the top
+cascodes' gates kick vbt, which its 39 pF of decoupling holds.
 
-The dnl and inl figures in brackets are the worse of two mismatch samples of `make linearity` at tt with the first
-circuit (schematic, before the segment's units shared their internal nodes). The sweep falls back on gmin stepping at
-many codes, so a sample takes 16 to 90 minutes, and the 40 runs that the rows ask for do not fit CI. The rows stay
-open in signoff/pending.
+The dnl and inl figures in brackets come from `signoff sim signoff/tolvex.toml linearity_sweep` on the schematic of
+dac_array_mc, the worse of two samples at tt and one sample each at slow_cold and fast_cold, on a working state between
+the previous commit and f0f422b. The sweep is a stepped transient that costs 11 CPU minutes a sample on a quiet
+machine and 21 to 25 on a shared one, so the 40 runs that the rows ask for do not fit CI, and the rows stay open in
+signoff/pending.
 
 ## The drawn array
 
@@ -85,7 +87,8 @@ The transistor rows of signoff/tolvex.toml simulate that merged extraction of th
 their schematics. The linearity sweep still runs on the schematic of dac_array_mc, because the unmerged extraction
 would make each of its 40 runs about three times as long (signoff/pending). `make rc-extraction` extracts the unmerged
 view with resistance as well and runs the array's own code sweep at slow_cold on both views, to show what the drop on
-the vss network does to dnl.
+the vss network does to dnl. Its extraction has run (19 CPU minutes, 63,409 resistors and 12,034 capacitors), but its
+sweep has not, because the array's DC sweep still falls back on gmin stepping at many codes (signoff/pending).
 
 ## Sign-off
 
@@ -115,31 +118,29 @@ latch clock rises (same bench) and the latch needs 0.19 ns of setup.
 
 ## Simulation cost
 
-CPU time of one run at tt, each from `signoff sim signoff/tolvex.toml BENCH --corner tt -j 1` (schematic, one ngspice
-thread), except where the table names another run. The machine was shared with other simulations while these ran, so
-the times are up to twice those of a quiet machine. They are a recorded benchmark, not a timed test.
+Time of one run at tt in the CI run named under Results, from the times of its run folder's first and last files. Each
+run is one ngspice thread, and eight ran side by side on the 8 cores, so these are close to CPU time. They are a
+recorded benchmark, not a timed test.
 
-| Bench | CPU a run | Runs in CI | Target |
+| Bench | One run at tt | Runs in CI | Target |
 |---|---|---|---|
-| function, 64 periods | about 14 min (two runs in 28 min) | 4, its supply pairs 4, and the function_typ fault at tt | 4 min |
-| step | 1.9 min (three runs in 5 min 43 s) | 4 and its supply pairs 4 | 1 to 3 min |
-| zout, 256 codes | 15.2 min | 4 | 2 min |
-| testmux | 8.0 min | 4 | 1 to 3 min |
-| sfdr, 132 periods | 23.1 min | 4 | 8 min |
-| stress, function and test-mode runs | 6.0 min (`signoff sim signoff/tolvex.toml stress --corner fast_cold,tt`, analysis time from `rusage all`) | 1 | 1 to 3 min |
-| powerup | 0.7 min (analysis time from `rusage all`) | 4 | 1 to 3 min |
-| linearity_sweep, one sample | 16 to 90 min (`make linearity`), 179 s for codes 0 to 16 | none, outside CI | 2 min |
-| dac_array: DRC, LVS in both views, extraction, zout on the drawn array | DRC 109 s, LVS 40 s, extraction 40 s, zout 211 s for the four corners (signoff's times in the CI run) | 1, zout 4 | 10 min |
+| function, 64 periods | 5.4 min | 4, its supply pairs 4, and the b4 fault at tt | 4 min |
+| step | 2.4 min | 4 and its supply pairs 4 | 1 to 3 min |
+| zout, 256 codes | 10.9 min | 4 | 2 min |
+| testmux | 6.0 min | 4 | 1 to 3 min |
+| sfdr, 132 periods | 12.5 min | 4 | 8 min |
+| stress, function and test-mode runs | 3.5 min (fast_cold, its only corner) | 1 | 1 to 3 min |
+| powerup | 0.7 min | 4 | 1 to 3 min |
+| linearity_sweep, one sample | 11 CPU min on a quiet machine (35,000 iterations at 19 ms), 21 to 25 min measured on a shared one (`signoff sim signoff/tolvex.toml linearity_sweep --samples 2`, schematic) | none, outside CI | 2 min |
+| dac_array: DRC, LVS in both views, extraction, zout on the drawn array | DRC 106 s, LVS 39 s, extraction 39 s, zout 313 s for the four corners (signoff's times in the CI run) | 1, zout 4 | 10 min |
 
-The CI run of this state (`.ci/run` in a fresh clone, 8 cores) took 56 minutes until the planted b4 fault, whose patch
-no longer applied after the array's ports changed and was mended after that run, so a whole run is about 68 minutes
-with one more function run at tt. Other simulations shared the machine for the first 35 minutes of that run. The
-specification rows of tolvex took 3,067 s of it. This is past the 30 minutes that CI aims at, and on 2 cores it would
-exceed the 120 minutes that CI allows, so the cost stays open in signoff/pending.
-
-zout and linearity pay for gmin stepping that ngspice starts from zero at every operating point it cannot reach
-directly, and function and sfdr are long transients of the whole converter. The design failures (DC sweep
-convergence) record what was tried. signoff/pending keeps the cost open.
+The whole CI run took 2,251 s on 8 cores (`.ci/run` in a fresh clone of f0f422b), and the specification rows of tolvex
+1,506 s of it. Its runs add up to about 3.5 CPU hours, so on 2 cores it would take about 110 minutes, near the 120
+that CI allows, and the 40 linearity runs are still outside it. zout still steps gmin at every code, because ngspice
+clears the previous solution between analyses, and function, sfdr and testmux are long transients of the whole
+converter whose time points gather at the clock edges. The linearity sweep, a stepped transient, spends about 137
+Newton iterations a code, so its 40 runs do not fit CI. The design failures (Operating points of the zout bench, Time
+steps of the transient benches, DC sweep convergence) record what was tried, and signoff/pending keeps the cost open.
 
 ## Layout of the repository
 
@@ -153,6 +154,7 @@ convergence) record what was tried. signoff/pending keeps the cost open.
 | tools/array_mc.py | generator of cells/dac_array_mc.spice |
 | tools/draw_array.py | the drawing of the unit array, both views, and its plot in doc/ |
 | tools/merge_extracted.py | merges the parallel fingers of the unmerged extraction into the merged view |
+| tools/view_config.py | writes a copy of the tolvex configuration that simulates a given extraction of dac_array_mc (make rc-extraction) |
 | signoff/ | the sign-off configurations (tolvex for the converter, dac_array for the drawn array), the locked limits and the pending list |
 | doc/ | the design review table, the design failures met, the crossed corners and the layout plot |
 
@@ -162,9 +164,10 @@ convergence) record what was tried. signoff/pending keeps the cost open.
 |---|---|
 | `make` | regenerates the stimulus files and the unmerged array from their generators |
 | `make layout` | draws the unit array into build/layout, extracts it and writes its merged view |
-| `make sim` | runs the typical corner of every row bench but the linearity sweep and prints the results table |
+| `make sim` | draws and extracts the array, runs the typical corner of every row bench but the linearity sweep and prints the results table |
 | `make test` | unit tests, a check that generated files are current, the layout, and `signoff run` on each configuration |
-| `make linearity` | the DC code sweep of the unmerged array with mismatch, 10 samples at tt (16 to 90 minutes a sample) |
+| `make linearity` | the stepped code sweep of the unmerged array with mismatch, 100 samples at tt unless LINEARITY_SAMPLES and LINEARITY_CORNER say otherwise (11 to 25 CPU minutes a sample) |
+| `make rc-extraction` | the unmerged array extracted with resistance, and the array's own code sweep at slow_cold on it and on the capacitance-only view |
 | `make layout-png` | the layout plot in doc/ |
 
 The tools come with the design machine: ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT,
