@@ -24,9 +24,10 @@ check-generated: generated
 	git diff --exit-code -- $(STIMULUS) cells/dac_array_mc.spice
 
 # the linearity rows need make linearity, so their samples are left out here
+# signoff sim fails while a row is not measured yet, so the table is printed before its status is returned
 sim: generated layout
-	$(SIGNOFF) sim signoff/tolvex.toml $(ROW_BENCHES) --corner tt --samples 0 --out build/sim
-	@cat build/sim/spec/table.md
+	$(SIGNOFF) sim signoff/tolvex.toml $(ROW_BENCHES) --corner tt --samples 0 --out build/sim; status=$$?; \
+	cat build/sim/spec/table.md; exit $$status
 
 # the DC code sweep with mismatch at one corner, 100 samples unless LINEARITY_SAMPLES says otherwise
 LINEARITY_CORNER ?= tt
