@@ -3,11 +3,13 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 # every row bench of the configuration, block benches and the linearity sweep left out
 ROW_BENCHES = $(filter-out linearity_sweep,$(shell $(PYTHON) -c 'import tomllib; config = tomllib.load(open("signoff/tolvex.toml", "rb")); print(" ".join(bench["name"] for bench in config["bench"] if "benches/blocks/" not in bench.get("deck", "")))'))
-STIMULUS := benches/stimulus/function.inc benches/stimulus/function.codes benches/stimulus/step.inc benches/stimulus/testmux.inc
+STIMULUS := benches/stimulus/function.inc benches/stimulus/function.codes benches/stimulus/step.inc benches/stimulus/testmux.inc \
+	benches/stimulus/linearity.inc
 
-.PHONY: all generated check-generated sim linearity layout rc-extraction layout-png test unit signoff clean
+.PHONY: all generated check-generated sim linearity layout rc-extraction layout-png test unit signoff $(SIGNOFF_RUNS) clean
 
 all: generated
 
@@ -46,12 +48,12 @@ layout: cells/dac_array_mc.spice
 # alone takes about 19 CPU minutes)
 rc-extraction: layout
 	mkdir -p build/rc
-	printf 'include = "signoff/dac_array.limits.toml"\n[library]\ncells = ["dac_array_mc"]\nlayout = "build/layout/{cell}.gds"\nschematic = "cells/{cell}.spice"\n[[cell]]\nname = "dac_array_mc"\nparasitics = "rc"\n' > build/rc/extract.toml
+	$(PYTHON) tools/view_config.py extraction build/rc/extract.toml
 	cp build/extracted/dac_array_mc.spice build/rc/dac_array_mc.c.spice
 	$(SIGNOFF) extract build/rc/extract.toml dac_array_mc
 	mv build/extracted/dac_array_mc.spice build/rc/dac_array_mc.rc.spice
 	cp build/rc/dac_array_mc.c.spice build/extracted/dac_array_mc.spice
-	for view in c rc; do $(PYTHON) tools/view_config.py build/rc/dac_array_mc.$$view.spice build/rc/tolvex_$$view.toml; done
+	for view in c rc; do $(PYTHON) tools/view_config.py simulation build/rc/dac_array_mc.$$view.spice build/rc/tolvex_$$view.toml; done
 	for view in c rc; do $(SIGNOFF) sim build/rc/tolvex_$$view.toml array_linearity --corner slow_cold --samples 0 --out build/rc/$$view || exit 1; done
 
 # the layout plot in doc/
@@ -61,8 +63,13 @@ layout-png:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each printing its whole output when it ends, so the array's own checks
+# fill the cores that the converter's long runs leave idle
 signoff: generated layout
-	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@$(MAKE) --no-print-directory -j $(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%:
+	@echo "== $(SIGNOFF) run signoff/$*.toml"; $(SIGNOFF) run signoff/$*.toml
 
 test: check-generated unit signoff
 

@@ -10,9 +10,13 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 * trtol 100 rather than ngspice's 7 takes 60 % less time and moves the error by 0.0002 LSB
-* at tt and 0.002 LSB at slow_hot. The step stays at 100 ps at most, because the samples are
-* read between time points in the settling tails.
-.option trtol=100
+* at tt and 0.002 LSB at slow_hot. The step stays at 100 ps at most. At 400 ps the settling
+* tails are integrated 0.02 LSB off at tt, even with a time point at every sample instant.
+* Charges below chgtol are judged against chgtol, so at ngspice's 1e-14 C the small devices
+* set the step at every clock edge. 3e-14 C takes 18 % fewer iterations and moves the error
+* by 0.0007 LSB at tt and 0.0014 LSB at slow_hot. From 1e-13 C on the edges lose their
+* truncation control and samples at slow_hot move by up to 0.017 LSB.
+.option trtol=100 chgtol=3e-14
 .tran 100p 259n
 
 .control

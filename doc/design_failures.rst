@@ -226,8 +226,43 @@ every analysis command and clears the previous solution. The routes tried
 
 The bench keeps gminfactor = 5 and itl2 = 25, 8.1 CPU minutes at tt against
 14 before and 2 as the target, with every impedance within 1.9e-6 of the
-previous run. A .nodeset on a node driven only by a voltage source makes
-ngspice with KLU stop with "doAnalyses: out of memory".
+previous run.
+
+A second round on codes 0, 1, 31, 32, 127, 128, 224 and 255 at tt (1,470
+iterations as landed) found where Newton fails. With every node set to the
+exact solution of code 0 and one block left free, the latch needs 56
+iterations and the level shifter 39, while the decoder fails even with its
+inputs and outputs held, and so does code 255's solution as a start for code
+0. Without step limiting, Newton does not settle six or more logic stages
+from a wrong start, so only the code's own logic state works as a start, and
+a constant nodeset cannot follow the code. Nodesets on the 139 nodes that do
+not follow the code gave 3,245 iterations; source stepping with rshunt 1e12
+failed at every code on the bias resistor's internal node (18,108 iterations
+through the transient fallback); fixed gmin ladders about 1,060 a code;
+gminfactor 30 and 1000 about 2,100 and 3,000; rshunt 1e9 moved the
+impedances by 1.8e-4; and a gmin of 1e-8 saved 19 % but adds conductance
+inside the kit's resistor model, so it was not taken. zout stays as it is.
+An earlier note that a .nodeset on a node driven only by a voltage source
+stops ngspice with KLU did not reproduce in this round.
+
+Operating points of the drawn array's zout bench
+------------------------------------------------
+Every code of the array's own zout bench stepped gmin (183 iterations a code,
+tt, extracted array), although the array alone has no bistable stage. At zero
+bias the cascode stacks and branch nodes are held only by subthreshold
+conductance, and the PSP models have no step limit, so from a start more than
+about 60 mV off those nodes step by hundreds of volts and do not come back (an
+iteration dump at slow_cold showed branch nodes at 100 to 10,000 V). The
+bench's nodesets also named schematic nodes that the merged extraction did
+not have, so ngspice ignored them. Nodesets on the bias and gate lines alone
+held at tt but failed at slow_hot and fast_cold, and typical-corner values on
+every node cycled at slow_cold. The bench now sets every node of the array
+and its bias to the middle of its range over the four corners, with the plain
+iteration on: 7 to 9 iterations a code at all four corners, and the figure
+within 0.0002 % of the previous run at tt and equal at slow_hot. One run at
+tt went from 180 to 34 CPU seconds (``signoff sim signoff/dac_array.toml zout
+--corner tt``, extracted array). The column-half nodes carry schematic names
+in the drawing, so the nodesets follow a redraw.
 
 Time steps of the transient benches
 -----------------------------------
@@ -235,13 +270,47 @@ function and sfdr take about 180 time points a period, a quarter of them
 rejected, almost all at the two clock edges and limited by truncation error.
 A trtol of 100 instead of 7 took function from 630 to 225 s at tt with the
 figure within 0.0004 LSB (20 and 50 gave 463 and 375 s). A longer maximum step
-(400 ps) moved function's error by 0.0047 LSB, because the samples fall in the
-settling tails, so it stays at 100 ps. testmux runs with trtol 70 (200 moves
-b0's figure by 0.005 %), and the stress bench with reltol 1e-3 and trtol 50.
-The CPU times of one run at tt went from 10.5 to 3.7 minutes for function,
-from 23.1 to 10.5 for sfdr, from 8.1 to 5.7 for testmux and from 5.9 to 3.5
-for stress (schematic array, ``signoff sim`` of each bench, times read from
-ngspice on a shared machine, where repeated runs differ by about 13 %).
+(400 ps) moved function's error by 0.0047 LSB, so it stays at 100 ps. The
+stress bench runs with reltol 1e-3 and trtol 50. The CPU times of one run at
+tt went from 10.5 to 3.7 minutes for function, from 23.1 to 10.5 for sfdr,
+from 8.1 to 5.7 for testmux and from 5.9 to 3.5 for stress (schematic array,
+``signoff sim`` of each bench, times read from ngspice on a shared machine,
+where repeated runs differ by about 13 %).
+
+A second round on the extracted array found the charge floor setting the step
+at the clock edges. ngspice judges a charge below chgtol against reltol times
+chgtol, and at its default of 1e-14 C the small devices' charges cut the step
+at every edge even at trtol 100. function, sfdr and step now run with chgtol
+3e-14 C: at tt function took 21,051 iterations instead of 26,001 (4,738 time
+points instead of 6,307, with 480 rejected instead of 1,056) and sfdr 43,810
+instead of 53,628, with function's error 0.0007 LSB and 0.0014 LSB away at tt
+and slow_hot, sfdr's tone within 0.003 dB and step's settling within 0.0006 ns.
+From 1e-13 C the edges lose their truncation control and samples at slow_hot
+move by up to 0.017 LSB. The 400 ps step was tried again with a time point at
+every sample instant and still moved the samples by 0.023 LSB, so the cause is
+the integration of the settling tails, not interpolation between points.
+Trapezoidal integration (23 % fewer iterations, samples 0.007 LSB away),
+smooth tanh edges without breakpoints (1.6 % fewer) and abstol 1e-10 with
+vntol 1e-5 (3.5 % fewer) were not taken. Side by side on the same machine, one
+run at tt went from 354 to 279 CPU seconds for function and from 603 to 508
+for sfdr (``signoff sim signoff/tolvex.toml BENCH --corner tt``, extracted
+array).
+
+Test-mode slots read as a plain mean
+------------------------------------
+testmux read each slot as the plain mean of the time points at its end, and
+ran at reltol 1e-6 and trtol 70. The pad current still drifts through every
+slot (b0 from 8.15 to 8.07 uA between 4 and 18 ns at tt, and the all-off slot
+before it from 0.34 to 0.24 uA), so a plain mean followed wherever ngspice put
+its points, and the tight reltol hid that: a 1 ns maximum step moved b0's
+figure by 0.021 %. The slots are now read as time averages over the same
+window, at the sign-off tolerances and with steps of up to 1 ns. The figure
+went from 0.2405 to 0.2424 % at tt and from 0.3018 to 0.3020 % at slow_hot, in
+9,346 iterations instead of 26,739 (368 to 131 CPU seconds at tt,
+``signoff sim signoff/tolvex.toml testmux``, extracted array). The drift
+itself stays: the test-mode current has not settled when it is read, so the
+testmux figure depends on the slot length and read time at about the 0.1 %
+level, against its limit of 1 %.
 
 DC sweep convergence
 --------------------

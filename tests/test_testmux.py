@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from tolvex import MeasurementError, NoValue, stimulus
-from tolvex.testmux import UNIT_CURRENT, segment_errors
+from tolvex.testmux import UNIT_CURRENT, WINDOW, segment_errors, slot_mean
 
 TIME = np.linspace(0, stimulus.slot_start(2 * stimulus.SEGMENTS), 200001)
 
@@ -65,6 +65,24 @@ def test_short_record_or_missing_segment_fails():
         segment_errors(TIME[:1000], pad[:1000], [current[:1000] for current in normal])
     with pytest.raises(MeasurementError):
         segment_errors(TIME, pad, normal[:11])
+
+
+def test_slot_mean_is_a_time_average_of_a_drifting_current():
+    # a ramp over the window, with nine points crowded into its first tenth and one at its end
+    end = stimulus.slot_start(3)
+    start, stop = end - WINDOW[0], end - WINDOW[1]
+    time = np.concatenate(([0.0], np.linspace(start, start + 0.45e-9, 9), [stop, end]))
+    ramp = 1e-6 * (time - start) / (stop - start)
+    assert slot_mean(time, ramp, 2) == pytest.approx(0.5e-6, rel=1e-9)
+    assert slot_mean(time, -ramp, 2) == pytest.approx(-0.5e-6, rel=1e-9)
+    assert slot_mean(time, 1e-6 - ramp, 2) == pytest.approx(0.5e-6, rel=1e-9)
+
+
+def test_slot_mean_needs_the_whole_window():
+    end = stimulus.slot_start(3)
+    time = np.linspace(0, end - WINDOW[0] + 1e-9, 100)
+    with pytest.raises(MeasurementError):
+        slot_mean(time, np.ones_like(time), 2)
 
 
 def array_netlist(array_body):

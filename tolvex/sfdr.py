@@ -26,8 +26,10 @@ xdut d0 d1 d2 d3 d4 d5 d6 d7 clk ten {tsel_pins} iref outp outn tpad avdd dvdd 0
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 * trtol 100 rather than ngspice's 7 takes half the time and moves the tone figure by less
-* than 0.01 dB at tt and slow_hot
-.option trtol=100
+* than 0.01 dB at tt and slow_hot. chgtol 3e-14 C rather than 1e-14 C lets the small
+* devices' charges take longer steps at the clock edges, as in the function bench, with
+* 18 % fewer iterations and the tone figure 0.002 dB away at tt and slow_hot.
+.option trtol=100 chgtol=3e-14
 .control
 set wr_vecnames
 set wr_singlescale

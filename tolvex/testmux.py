@@ -25,17 +25,16 @@ xdut d0 d1 d2 d3 d4 d5 d6 d7 clk ten {tsel_pins} iref outp outn tpad avdd dvdd 0
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
-* settled slots are read to 1e-6 of the current, so b0's 1 % (78 nA of 2.0 mA) is resolved
-* The time step needs no such tolerance, so trtol 70 rather than ngspice's 7 keeps it near
-* that of reltol 1e-5, which takes 30 % less time and moves the error by 0.0001 %.
-.option reltol=1e-6 trtol=70
+* The slots are read as time averages, so the sign-off tolerances and a step of up to 1 ns
+* serve. Against reltol 1e-6 and 100 ps they move no segment's error by more than 0.006 %
+* at tt and slow_hot, in a third of the iterations.
 
 .control
 set wr_vecnames
 set wr_singlescale
 set numdgt=15
 save i(vtpad) {saves}
-tran 100p 500n
+tran 100p 500n 0 1n
 let ipad = -i(vtpad)
 {lets}
 wrdata testmux.dat ipad {columns}
@@ -75,11 +74,19 @@ def deck(probes, environment):
 
 
 def slot_mean(time, value, slot):
+    """Time average over the end of a slot.
+
+    The pad current still drifts there, so a plain mean of the time points would follow where the
+    simulator happened to put them.
+    """
     end = stimulus.slot_start(slot + 1)
-    window = (time >= end - WINDOW[0]) & (time <= end - WINDOW[1])
-    if not np.any(window):
-        raise MeasurementError(f"slot {slot} holds no sample")
-    return float(value[window].mean())
+    start, stop = end - WINDOW[0], end - WINDOW[1]
+    if time[0] > start or time[-1] < stop:
+        raise MeasurementError(f"the record does not cover the end of slot {slot}")
+    inside = (time > start) & (time < stop)
+    instants = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.trapezoid(values, instants) / (stop - start))
 
 
 def segment_errors(time, pad, normal, weights=stimulus.WEIGHTS):

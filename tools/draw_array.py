@@ -324,6 +324,11 @@ def build(drawing, name):
             for net in GATE_NODES:
                 y_from = 16 * UNIT_H - 0.5 if side == "top" else 0.5
                 strap(fp.x(c, STRAP_X[net]), y_from, (k, net))
+    # the internal and branch nodes of the column halves keep their schematic names in the extraction
+    for k in range(7):
+        for c, half in ((k, "a"), (15 - k, "b")):
+            for net in DRAIN_X:
+                d.label(top, "Metal2", f"{net}{k}{half}", fp.x(c, STRAP_X[net]), 8.5 * UNIT_H)
     for c in (7, 8):
         for net in SEGMENT_NODES:
             strap(fp.x(c, STRAP_X[net]), 16 * UNIT_H - 0.5, (B1, net))
