@@ -154,8 +154,8 @@ the case is not closed yet.
      - Mend the DC convergence at its cause, so that each code converges from
        the previous one in about 25 iterations, with no ideal source in place
        of a block. The sweep is now a stepped transient from the previous
-       code with no gmin stepping, but it takes about 137 iterations a code,
-       so the rows are still outside CI.
+       code with no gmin stepping, but it takes about 108 iterations a code,
+       so the rows are still outside CI, where all 40 of their runs pass.
      - rows dnl and inl at four corners, the README's cost table
      - yes, open
    * - 15
@@ -163,8 +163,11 @@ the case is not closed yet.
        gmin stepping, 350 to 475 s a corner.
      - medium
      - The same mend, each code from the previous code's solution. ngspice
-       clears the solution between analyses, so each code still steps gmin,
-       now with a factor of 5 (157 iterations a code instead of 337).
+       clears the solution between analyses, and Newton cannot settle the
+       decoder's logic stages from another code's state, so each code still
+       steps gmin, now with a factor of 5 (157 iterations a code instead of
+       337). The drawn array's own zout bench starts every node from
+       nodesets and takes 7 to 9 iterations a code.
      - row zout, the cost table
      - yes, open
    * - 16

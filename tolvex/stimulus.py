@@ -67,21 +67,29 @@ def clock_source():
             f"rclk clk_drive clk {SOURCE_OHMS}\n")
 
 
-def data_sources(codes):
-    """One PWL source a bit, each through the source resistance, changing at the clock's falling edges."""
+def bit_sources(codes, edge):
+    """One PWL source a bit, each through the source resistance. edge(index, bit) gives the times of the points that
+    take the bit from code index - 1 to code index, the first at the old level and the others at the new one."""
     lines = []
     for bit in range(BITS):
         level = lambda code: "{dvdd}" if code >> bit & 1 else "0"
         points = [f"0 {level(codes[0])}"]
         for index in range(1, len(codes)):
             if (codes[index] ^ codes[index - 1]) >> bit & 1:
-                middle = falling_edge(index)
-                points.append(f"{middle - EDGE / 2:.6g} {level(codes[index - 1])}")
-                points.append(f"{middle + EDGE / 2:.6g} {level(codes[index])}")
-        body = " ".join(points)
-        lines.append(f"vd{bit} d{bit}_drive 0 dc {level(codes[0])} pwl({body})")
+                first, *rest = edge(index, bit)
+                points.append(f"{first} {level(codes[index - 1])}")
+                points += [f"{time} {level(codes[index])}" for time in rest]
+        lines.append(f"vd{bit} d{bit}_drive 0 dc {level(codes[0])} pwl({' '.join(points)})")
         lines.append(f"rd{bit} d{bit}_drive d{bit} {SOURCE_OHMS}")
     return "\n".join(lines) + "\n"
+
+
+def data_sources(codes):
+    """The bits changing at the clock's falling edges."""
+    def edge(index, bit):
+        middle = falling_edge(index)
+        return [f"{middle - EDGE / 2:.6g}", f"{middle + EDGE / 2:.6g}"]
+    return bit_sources(codes, edge)
 
 
 def slot_start(slot):
@@ -114,21 +122,11 @@ def gray(index):
 
 
 def linearity_sources():
-    """One PWL source a bit, ramping at the edge that leaves each Gray-order code, with the repeated points after it."""
-    codes = [gray(index) for index in range(256)]
-    lines = []
-    for bit in range(BITS):
-        level = lambda code: "{dvdd}" if code >> bit & 1 else "0"
-        points = [f"0 {level(codes[0])}"]
-        for index in range(1, len(codes)):
-            if (codes[index] ^ codes[index - 1]) >> bit & 1:
-                start = (index + 1) * LINEARITY_PLATEAU
-                points.append(f"{start:.9g} {level(codes[index - 1])}")
-                points.append(f"{start + LINEARITY_RAMP:.9g} {level(codes[index])}")
-                points += [f"{start + mark:.9g} {level(codes[index])}" for mark in LINEARITY_MARKS[bit]]
-        lines.append(f"vd{bit} d{bit}_drive 0 dc {level(codes[0])} pwl({' '.join(points)})")
-        lines.append(f"rd{bit} d{bit}_drive d{bit} {SOURCE_OHMS}")
-    return "\n".join(lines) + "\n"
+    """The bits ramping at the edge that leaves each Gray-order code, with the repeated points after it."""
+    def edge(index, bit):
+        start = (index + 1) * LINEARITY_PLATEAU
+        return [f"{start + offset:.9g}" for offset in [0, LINEARITY_RAMP] + LINEARITY_MARKS[bit]]
+    return bit_sources([gray(index) for index in range(256)], edge)
 
 
 def include(codes, title):
