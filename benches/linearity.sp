@@ -19,7 +19,7 @@ cloadn outn 0 0.5p
 
 * steps follow the edges and Newton convergence, not truncation error
 * After each edge the steps grow twofold up to half a plateau, and each code is read at its plateau's end.
-.param plateau=50n
+* The plateau is set in the stimulus file, with the edges.
 .option trtol=1e6
 .tran {plateau} {257 * plateau} 0 {plateau / 2}
 
