@@ -228,8 +228,9 @@ The bench keeps gminfactor = 5 and itl2 = 25, 8.1 CPU minutes at tt against
 14 before and 2 as the target, with every impedance within 1.9e-6 of the
 previous run.
 
-A second round on codes 0, 1, 31, 32, 127, 128, 224 and 255 at tt (1,470
-iterations as landed) found where Newton fails. With every node set to the
+A second round on codes 0, 1, 31, 32, 127, 128, 224 and 255 at tt (copies of
+the deck that ``signoff sim signoff/tolvex.toml zout`` writes, run in ngspice,
+extracted array; 1,470 iterations as landed) found where Newton fails. With every node set to the
 exact solution of code 0 and one block left free, the latch needs 56
 iterations and the level shifter 39, while the decoder fails even with its
 inputs and outputs held, and so does code 255's solution as a start for code
@@ -347,8 +348,9 @@ needed no gmin stepping, rejected no step and measured all 256 codes, in
 33,000 to 35,000 iterations, about 137 a code.
 
 A later round measured where those iterations go, on Gray-order codes 24 to
-40 at tt (seed 1, schematic; 2,220 iterations and 462 time points as then
-landed). A quiet step costs 2 iterations (174 for 88 time points with no
+40 at tt (seed 1, schematic of dac_array_mc, shortened copies of the deck that
+``signoff sim signoff/tolvex.toml linearity_sweep`` writes, run in ngspice;
+2,220 iterations and 462 time points as then landed). A quiet step costs 2 iterations (174 for 88 time points with no
 edge), and each iteration about 40 ms, 87 % of it in evaluating the 3,356 PSP
 devices (2,588 of them in the unmerged array), so only fewer time points at
 the flips help:

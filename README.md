@@ -175,7 +175,7 @@ mean, DC sweep convergence) record what was tried, and signoff/pending keeps the
 | `make layout` | draws the unit array into build/layout, extracts it and writes its merged view |
 | `make sim` | draws and extracts the array, runs the typical corner of every row bench but the linearity sweep and prints the results table |
 | `make test` | unit tests, a check that generated files are current, the layout, and `signoff run` on each configuration |
-| `make linearity` | the stepped code sweep of the unmerged array with mismatch, 100 samples at tt unless LINEARITY_SAMPLES and LINEARITY_CORNER say otherwise (17 to 21 minutes a sample with eight side by side on 8 cores) |
+| `make linearity` | the stepped code sweep of the unmerged array with mismatch, 100 samples at tt unless LINEARITY_SAMPLES (2 or more, as signoff sim refuses 1) and LINEARITY_CORNER say otherwise (17 to 21 minutes a sample with eight side by side on 8 cores) |
 | `make rc-extraction` | the unmerged array extracted with resistance, and the array's own code sweep at slow_cold on it and on the capacitance-only view |
 | `make layout-png` | the layout plot in doc/ |
 
