@@ -9,7 +9,7 @@ ROW_BENCHES = $(filter-out linearity_sweep,$(shell $(PYTHON) -c 'import tomllib;
 STIMULUS := benches/stimulus/function.inc benches/stimulus/function.codes benches/stimulus/step.inc benches/stimulus/testmux.inc \
 	benches/stimulus/linearity.inc
 
-.PHONY: all generated check-generated sim linearity layout rc-extraction layout-png test unit signoff $(SIGNOFF_RUNS) clean
+.PHONY: all generated check-generated sim linearity layout rc-extraction layout-png flow datasheet test unit signoff $(SIGNOFF_RUNS) clean
 
 all: generated
 
@@ -59,6 +59,16 @@ rc-extraction: layout
 # the layout plot in doc/
 layout-png:
 	$(KLAYOUT_PYTHON) tools/draw_array.py --out build/layout --png doc/array_layout.png
+
+# the sequencer through the kit's OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) -m tolvex.flow
+
+# the datasheet's plots and its table of characteristics, from one signoff run and the linearity sweep
+DATASHEET_RUN ?= build/signoff/tolvex
+DATASHEET_LINEARITY ?= build/linearity
+datasheet:
+	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) $(if $(DATASHEET_LINEARITY),--linearity $(DATASHEET_LINEARITY)) --out doc/datasheet
 
 unit:
 	$(PYTHON) -m pytest -q tests
