@@ -14,13 +14,16 @@ module tolvex_model (
 );
 
   localparam int SEGMENTS = 12;
-  localparam real DT = 2.0;  // ps
+  localparam real DT = 20.0;  // ps
   localparam real PS = 1e-12;
+  localparam real SETTLED = 1e-9;  // V a step
 
-  // supply, load and the array's output admittance a conducting unit adds
-  real avdd, rload, cnext, vmid, cfix, cunit, gunit;
-  // top cascode a unit: i = ispec * ln(1 + exp((v0 - vb) / slope))^2, and its branch capacitance
-  real ispec, v0, slope, cbranch;
+  // supply and load, the array's output admittance at low current, and what each unit conducting
+  // main current adds
+  real avdd, rload, cnext, vmid, cfix, gfix, cmain, gmain;
+  // top cascode a unit: i = ispec * ln(1 + exp((v0 - vb) / slope))^2, and its branch capacitance at
+  // complementary current and at none
+  real ispec, v0, slope, cbranch, cbranch_off;
   // each segment's units, currents and switching
   real units[SEGMENTS], imain[SEGMENTS], icomp[SEGMENTS];
   real delay_on[SEGMENTS], delay_off[SEGMENTS], transition[SEGMENTS];
@@ -28,26 +31,16 @@ module tolvex_model (
 
   // state: share of the main current on branch p, and the branch node voltages
   real share[SEGMENTS], share_from[SEGMENTS], share_to[SEGMENTS], switch_at[SEGMENTS];
-  real vbp[SEGMENTS], vbn[SEGMENTS];
+  real vbp[SEGMENTS], vbn[SEGMENTS], top_branch_p[SEGMENTS], top_branch_n[SEGMENTS];
+  logic quiet[SEGMENTS];
+  logic resting;
   logic [11:0] latched;
 
-  function automatic real cascode(input real vb);
-    real x;
-    x = (v0 - vb) / slope;
-    cascode = x > 30.0 ? ispec * x * x : ispec * $ln(1.0 + $exp(x)) ** 2;
-  endfunction
-
-  // di/dvb of the same characteristic, always negative
-  function automatic real cascode_slope(input real vb);
-    real x, smooth;
-    x = (v0 - vb) / slope;
-    smooth = x > 30.0 ? x : $ln(1.0 + $exp(x));
-    cascode_slope = -2.0 * ispec * smooth / slope * (x > 30.0 ? 1.0 : 1.0 / (1.0 + $exp(-x)));
-  endfunction
-
-  // branch voltage at which the cascode carries current i
+  // branch voltage at which the cascode carries current i, held above junction leakage
   function automatic real settled(input real i);
-    settled = v0 - slope * $ln($exp($sqrt(i / ispec)) - 1.0);
+    real floor;
+    floor = i > 1e-6 * ispec ? i : 1e-6 * ispec;
+    settled = v0 - slope * $ln($exp($sqrt(floor / ispec)) - 1.0);
   endfunction
 
   function automatic logic [11:0] segments_of(input logic [7:0] code);
@@ -65,12 +58,14 @@ module tolvex_model (
     cnext = read_parameter(file, "cnext");
     vmid = read_parameter(file, "vmid");
     cfix = read_parameter(file, "cfix");
-    cunit = read_parameter(file, "cunit");
-    gunit = read_parameter(file, "gunit");
+    gfix = read_parameter(file, "gfix");
+    cmain = read_parameter(file, "cmain");
+    gmain = read_parameter(file, "gmain");
     ispec = read_parameter(file, "ispec");
     v0 = read_parameter(file, "v0");
     slope = read_parameter(file, "slope");
     cbranch = read_parameter(file, "cbranch");
+    cbranch_off = read_parameter(file, "cbranch_off");
     comp = read_parameter(file, "comp");
     for (int k = 0; k < SEGMENTS; k++) begin
       units[k] = read_parameter(file, "units");
@@ -91,25 +86,64 @@ module tolvex_model (
     read_parameter = value;
   endfunction
 
-  function automatic real branch_in(input int k, input logic p);
+  function real branch_in(input int k, input logic p);
     real main, other;
     main = imain[k] * (p ? share[k] : 1.0 - share[k]);
     other = comp * icomp[k] * (p ? 1.0 - share[k] : share[k]);
     branch_in = main + other;
   endfunction
 
-  // backward Euler, linearised, so that a branch at almost no current stays stable
-  function automatic real branch_step(input int k, input real vb, input real iin);
-    real c;
-    c = units[k] * cbranch;
-    branch_step = vb + DT * PS * (units[k] * cascode(vb) - iin) / (c - DT * PS * units[k] * cascode_slope(vb));
+  // a branch's capacitance follows its current from none up to the complementary current
+  function real branch_capacitance(input int k, input real iin);
+    real level;
+    level = icomp[k] > 0.0 ? iin / icomp[k] : 1.0;
+    level = level > 1.0 ? 1.0 : level;
+    branch_capacitance = units[k] * (cbranch_off + (cbranch - cbranch_off) * level);
+  endfunction
+
+  // one step of a branch node, linearised about its present voltage and solved exactly over the step,
+  // so that a branch at almost no current stays stable; gives the cascode's current at the end of the step
+  real stepped;
+  function real branch_step(input int k, input real vb, input real iin);
+    real x, grow, smooth, current, slope_now;
+    x = (v0 - vb) / slope;
+    if (x > 30.0) begin
+      current = ispec * x * x;
+      slope_now = -2.0 * ispec * x / slope;
+    end else begin
+      grow = $exp(x);
+      smooth = $ln(1.0 + grow);
+      current = ispec * smooth * smooth;
+      slope_now = -2.0 * ispec * smooth / slope * grow / (1.0 + grow);
+    end
+    stepped = vb + exponential_step((units[k] * current - iin) / branch_capacitance(k, iin),
+                                    units[k] * slope_now / branch_capacitance(k, iin));
+    branch_step = units[k] * (current + slope_now * (stepped - vb));
+  endfunction
+
+  // exact step of dv/dt = rate + rate_slope * (v - v_now) over DT, rate_slope negative
+  function real exponential_step(input real rate, input real rate_slope);
+    real h;
+    h = rate_slope * DT * PS;
+    exponential_step = h > -1e-6 ? rate * DT * PS : rate * ($exp(h) - 1.0) / rate_slope;
+  endfunction
+
+  function real output_step(input real vout, input real itop, input real main_units);
+    real c, g;
+    c = cnext + cfix + main_units * cmain;
+    g = gfix + main_units * gmain;
+    output_step = vout + exponential_step(((avdd - vout) / rload - g * (vout - vmid) - itop) / c, -(1.0 / rload + g) / c);
   endfunction
 
   string path;
   initial begin
     if (!$value$plusargs("params=%s", path)) $fatal(1, "model: no +params=FILE");
     load(path);
-    if (rload <= 0.0 || ispec <= 0.0 || slope <= 0.0 || cbranch <= 0.0) $fatal(1, "model: %s misses a parameter", path);
+    if (rload <= 0.0 || ispec <= 0.0 || slope <= 0.0 || cbranch <= 0.0 || cbranch_off <= 0.0)
+      $fatal(1, "model: %s holds a value out of range", path);
+    for (int k = 0; k < SEGMENTS; k++)
+      if (units[k] <= 0.0 || imain[k] <= 0.0 || icomp[k] < 0.0 || transition[k] <= 0.0)
+        $fatal(1, "model: %s holds a value out of range for segment %0d", path, k);
     latched = '0;
     for (int k = 0; k < SEGMENTS; k++) begin
       share[k] = 0.0;
@@ -118,7 +152,9 @@ module tolvex_model (
       switch_at[k] = 0.0;
       vbp[k] = settled(branch_in(k, 1'b1) / units[k]);
       vbn[k] = settled(branch_in(k, 1'b0) / units[k]);
+      quiet[k] = 1'b0;
     end
+    resting = 1'b0;
     outp = avdd - rload * total(1'b1);
     outn = avdd - rload * total(1'b0);
     ipad = 0.0;
@@ -138,41 +174,55 @@ module tolvex_model (
         share_from[k] = share[k];
         share_to[k] = next[k];
         switch_at[k] = $realtime + (next[k] ? delay_on[k] : delay_off[k]) / PS;
+        quiet[k] = 1'b0;
+        resting = 1'b0;
       end
     latched = next;
   end
 
-  always #(DT) begin
-    real now, progress, ip, in_, conducting_p, conducting_n, cp, cn, gp, gn, tp, tn, to_pad;
+  // the whole model rests once every segment and both outputs have settled, until the next edge
+  always @(ten or tsel) resting = 1'b0;
+
+  always #(DT) if (!resting) begin
+    real now, progress, moved, still, top_p, top_n, to_pad, main_p, main_n;
     now = $realtime;
-    ip = 0.0;
-    in_ = 0.0;
+    top_p = 0.0;
+    top_n = 0.0;
     to_pad = 0.0;
-    conducting_p = 0.0;
-    conducting_n = 0.0;
+    main_p = 0.0;
+    main_n = 0.0;
     for (int k = 0; k < SEGMENTS; k++) begin
-      progress = (now - switch_at[k]) / (transition[k] / PS);
-      progress = progress < 0.0 ? 0.0 : progress > 1.0 ? 1.0 : progress;
-      share[k] = share_from[k] + (share_to[k] - share_from[k]) * progress;
-      vbp[k] = branch_step(k, vbp[k], branch_in(k, 1'b1));
-      vbn[k] = branch_step(k, vbn[k], branch_in(k, 1'b0));
-      tp = units[k] * cascode(vbp[k]);
-      tn = units[k] * cascode(vbn[k]);
-      ip += tp;
-      if (ten && tsel[k]) to_pad += tn;
-      else in_ += tn;
-      conducting_p += units[k] * (comp > 0.0 ? 1.0 : share[k]);
-      conducting_n += units[k] * (comp > 0.0 ? 1.0 : 1.0 - share[k]);
+      // a segment whose transition is over and whose branch nodes have settled keeps its currents
+      if (!quiet[k]) begin
+        progress = (now - switch_at[k]) / (transition[k] / PS);
+        progress = progress < 0.0 ? 0.0 : progress > 1.0 ? 1.0 : progress;
+        share[k] = share_from[k] + (share_to[k] - share_from[k]) * progress;
+        moved = 0.0;
+        top_branch_p[k] = branch_step(k, vbp[k], branch_in(k, 1'b1));
+        moved = stepped - vbp[k];
+        vbp[k] = stepped;
+        top_branch_n[k] = branch_step(k, vbn[k], branch_in(k, 1'b0));
+        moved = (moved < 0.0 ? -moved : moved) + (stepped > vbn[k] ? stepped - vbn[k] : vbn[k] - stepped);
+        vbn[k] = stepped;
+        quiet[k] = progress >= 1.0 && moved < SETTLED;
+      end
+
+      top_p += top_branch_p[k];
+      if (ten && tsel[k]) to_pad += top_branch_n[k];
+      else top_n += top_branch_n[k];
+      main_p += units[k] * share[k];
+      main_n += units[k] * (1.0 - share[k]);
     end
 
-    // each output: load to avdd, the array's conductance about vmid, and its capacitance
-    cp = cnext + cfix + conducting_p * cunit;
-    cn = cnext + cfix + conducting_n * cunit;
-    gp = 1.0 / rload + conducting_p * gunit;
-    gn = 1.0 / rload + conducting_n * gunit;
-    outp = outp + DT * PS * ((avdd - outp) / rload - conducting_p * gunit * (outp - vmid) - ip) / (cp + DT * PS * gp);
-    outn = outn + DT * PS * ((avdd - outn) / rload - conducting_n * gunit * (outn - vmid) - in_) / (cn + DT * PS * gn);
+    still = outp;
+    outp = output_step(outp, top_p, main_p);
+    moved = outp > still ? outp - still : still - outp;
+    still = outn;
+    outn = output_step(outn, top_n, main_n);
+    moved += outn > still ? outn - still : still - outn;
     ipad = to_pad;
+    resting = moved < SETTLED;
+    for (int k = 0; k < SEGMENTS; k++) resting &= quiet[k];
   end
 
 endmodule
