@@ -418,3 +418,48 @@ B source, electrically the same circuit, failed its first operating point at
 two mismatch seeds after 103,817 iterations (``signoff sim signoff/tolvex.toml
 linearity_sweep --corner tt --samples 2``, schematic). The landed deck finds
 it, but at other corners or seeds it may not.
+
+Model parameters from one deck of bias and array
+------------------------------------------------
+The first deck for the model's block simulations held the bias block, the
+merged array, the loads and switch gates on vsh and vsl. Its operating points
+fell back on gmin stepping at every code: 13 codes took 92,996 iterations and
+395 s at tt, and the same deck with nodesets on every node of the array still
+took 322 s for its first point. The bias block alone converges in 388
+iterations (0.6 s). The array draws no dc current from its bias and gate nets,
+so the bias block is now solved on its own and its six levels drive the array
+deck. The 13 operating points then take 117 iterations and 2.7 s on the merged
+array (the sfdr bench's block simulations at tt).
+
+Model run time in Icarus
+------------------------
+The model first stepped every branch node and both outputs by backward Euler
+at 2 ps. The sfdr record of 132 periods took about 220 s in Icarus, because a
+step costs about 50 us a branch node there whatever the arithmetic. Letting a
+segment rest once its transition is over and its branch nodes have settled,
+and the whole model rest once both outputs have too, brought a 34 ns record
+from 14 s to 1.5 s, but the outputs of the sfdr record almost never settle
+within a period (52,861 of 53,050 steps were taken). A tabulated cascode
+characteristic in place of exp and ln saved 20 % only. Each node now takes an
+exponential step, exact for the linearised node, at 20 ps: the sampled values
+of the sfdr record move by at most 13 uV (with complementary sources) and
+79 uV (without) against backward Euler at 5 ps, and the SFDR by less than
+0.001 dB, while the two replays take 12 and 18 s instead of 31 and 61 s
+(``signoff sim signoff/tolvex.toml sfdr --corner tt``, merged extraction).
+
+Complementary switches in phase, missed by zout
+-----------------------------------------------
+The model's planted fault gives SCA and SCB each other's gate, so each unit's
+complementary current follows its main current into the same branch. The
+schematic and the drawing change alike. On the drawn array alone
+(``signoff sim signoff/dac_array.toml zout``, extracted, the fault's patch
+applied) zout varies by 7.36 % at tt, 7.22 % at slow_cold, 6.82 % at
+slow_hot and 7.64 % at fast_cold, against 0.66 to 0.82 % without the fault.
+With complementary current every unit conducts on both outputs at every code,
+and without it the outputs see between 0 and 255 conducting top cascodes, but
+at 50 MHz each output is dominated by about 0.72 pF of drain and wiring
+capacitance that no code moves, so the variation stays under the
+specification's 15 %. The zout row cannot catch this fault, which stays in
+the configuration as a listed miss in signoff/pending. The row function_typ
+would refuse it (its span is 1.5 times the nominal), but that catch comes from
+the span check, not from the output impedance.
