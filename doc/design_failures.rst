@@ -441,11 +441,12 @@ and the whole model rest once both outputs have too, brought a 34 ns record
 from 14 s to 1.5 s, but the outputs of the sfdr record almost never settle
 within a period (52,861 of 53,050 steps were taken). A tabulated cascode
 characteristic in place of exp and ln saved 20 % only. Each node now takes an
-exponential step, exact for the linearised node, at 20 ps: the sampled values
+exponential step, exact for the linearised node, at 40 ps: the sampled values
 of the sfdr record move by at most 13 uV (with complementary sources) and
-79 uV (without) against backward Euler at 5 ps, and the SFDR by less than
-0.001 dB, while the two replays take 12 and 18 s instead of 31 and 61 s
-(``signoff sim signoff/tolvex.toml sfdr --corner tt``, merged extraction).
+74 uV (without) against backward Euler at 5 ps, and the SFDR by less than
+0.001 dB, while the two replays take 6 and 10 s instead of 31 and 61 s
+(parameters from ``signoff sim signoff/tolvex.toml sfdr --corner tt``, merged
+extraction, replayed on an idle core).
 
 Complementary switches in phase, missed by zout
 -----------------------------------------------

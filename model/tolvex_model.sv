@@ -14,7 +14,7 @@ module tolvex_model (
 );
 
   localparam int SEGMENTS = 12;
-  localparam real DT = 20.0;  // ps
+  localparam real DT = 40.0;  // ps
   localparam real PS = 1e-12;
   localparam real SETTLED = 1e-9;  // V a step
 

@@ -404,8 +404,9 @@ def characterize(environment, folder, weights_cell="dac_array", root=None):
     total = sum(WEIGHTS)
     fixed = (y["code255_n"] + y["code0_p"]) / 2
     per_main = (y["code0_n"] - y["code255_n"] + y["code255_p"] - y["code0_p"]) / 2 / total
-    rows_load = nominal["0"]
-    rload = (vdd - rows_load[2]) / rows_load[0] if rows_load[0] > 0 else float("nan")
+    # both outputs at code 0, so that an array which leaves one of them empty still gives the load
+    load_p, load_n, level_p, level_n = nominal["0"]
+    rload = (2 * vdd - level_p - level_n) / (load_p + load_n)
 
     parameters = [("avdd", vdd), ("rload", rload), ("cnext", NEXT_STAGE), ("vmid", vdd - 0.24),
                   ("cfix", fixed.imag / omega_out), ("gfix", fixed.real),
