@@ -112,3 +112,25 @@ def test_text_or_missing_raw_file_fails(tmp_path):
         read_raw(path)
     with pytest.raises(MeasurementError):
         read_raw(tmp_path / "absent.raw")
+
+
+def test_sequencer_is_compiled_where_the_test_sources_load_it(tmp_path):
+    from pathlib import Path
+
+    from tolvex import stimulus
+    from tolvex.stress import TEST_SOURCES, compile_sequencer
+
+    compile_sequencer(tmp_path, Path(__file__).resolve().parent.parent)
+    assert (tmp_path / stimulus.SEQUENCER_PROGRAM).is_file()
+    assert "benches/stimulus/testmux.inc" in TEST_SOURCES
+
+
+def test_sequencer_that_does_not_compile_fails(tmp_path):
+    from tolvex.stress import compile_sequencer
+
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "benches" / "sequencer_cosim.sv").write_text("module sequencer_cosim; endmodule\n")
+    (tmp_path / "rtl" / "tolvex_sequencer.sv").write_text("module tolvex_sequencer(\n")
+    with pytest.raises(MeasurementError, match="iverilog failed"):
+        compile_sequencer(tmp_path, tmp_path)

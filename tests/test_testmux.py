@@ -149,3 +149,38 @@ def test_tn_on_an_extracted_branch_net_is_found():
     ])
     probes = tn_probes(hv_devices(array_netlist(body)), segments=2)
     assert probes == [["@n.xdut.xarray.xm0.nsg13_hv_nmos[ids]"], ["@n.xdut.xarray.xm1.nsg13_hv_nmos[ids]"]]
+
+
+SEQUENCER_DECK = """* the sequencer's tsel in the test-mode sources
+.param dvdd=1.2
+vdvdd dvdd 0 {{dvdd}}
+{sources}
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 100p 500n 0 1n
+wrdata tsel.dat {nodes}
+quit
+.endc
+.end
+"""
+
+
+def test_sequencer_selects_each_segment_in_its_slot(tmp_path):
+    from pathlib import Path
+
+    from tolvex.spice import simulate
+    from tolvex.stress import compile_sequencer
+    from tolvex.waves import read_table
+
+    compile_sequencer(tmp_path, Path(__file__).resolve().parent.parent)
+    nodes = [f"v(tsel{segment})" for segment in range(stimulus.SEGMENTS)]
+    simulate(SEQUENCER_DECK.format(sources=stimulus.test_sources(), nodes=" ".join(nodes)), tmp_path, "sequencer")
+    table = read_table(tmp_path / "tsel.dat")
+    for slot in range(2 * stimulus.SEGMENTS):
+        # 1 ns after the slot's tclk edge, and where the testmux window opens
+        for instant in (stimulus.slot_start(slot) + 1e-9, stimulus.slot_start(slot + 1) - WINDOW[0]):
+            high = [segment for segment, node in enumerate(nodes) if np.interp(instant, table["time"], table[node]) > 0.6]
+            assert high == ([slot // 2] if slot % 2 else []), f"slot {slot} at {instant * 1e9:.1f} ns"
+    assert max(np.max(table[node][table["time"] < stimulus.slot_start(1)]) for node in nodes) < 1e-6

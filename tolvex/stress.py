@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError, run
+from . import MeasurementError, run, stimulus
+from .logic import compile_verilog
 from .spice import bench_folder, simulate as run_deck
 
 HV_DEVICES = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
@@ -25,12 +26,16 @@ DECK = """* stress, {run} run at {corner}
 {sources}
 * At this tolerance peaks near 3 V read 5 mV low, against 0.3 V of margin, in 40 % of the
 * time that the sign-off tolerance takes. trtol 50 rather than ngspice's 7 takes another 40 %
-* off and moves the worst oxide voltage by 1.4 mV.
+* off and moves the worst oxide voltage by 1.4 mV. The sequencer's bridges in the test-mode run
+* are XSPICE devices, for which xtrtol sets trtol. At 50 it steps over the dips that each tsel
+* edge leaves on the test cascode gates and reads the worst 67 mV below a run at 20 ps steps
+* and reltol 1e-4, so it is 7 there, which reads 17 mV low.
 .option reltol=1e-3 trtol=50
 xdut d0 d1 d2 d3 d4 d5 d6 d7 clk ten {tsel_pins} iref outp outn tpad avdd dvdd 0 tolvex_top
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 .control
+set xtrtol=7
 set filetype=binary
 save {nodes}
 tran 1n {stop}
@@ -46,7 +51,7 @@ FUNCTION_SOURCES = """.include {root}/benches/normal_mode.inc
 .include {root}/benches/stimulus/function.inc
 """
 
-# test mode: the testmux bench's supplies, pad and slots
+# test mode: the testmux bench's supplies, pad and slots, with tsel from the sequencer's RTL
 TEST_SOURCES = """vavdd avdd 0 {{vdd}}
 vdvdd dvdd 0 {{dvdd}}
 iref avdd iref 100u
@@ -54,6 +59,7 @@ vtpad tpad_drive 0 {{vdd - 0.24}}
 rtpad tpad_drive tpad 50
 .include {root}/benches/stimulus/testmux.inc
 """
+SEQUENCER_SOURCES = ["benches/sequencer_cosim.sv", "rtl/tolvex_sequencer.sv"]
 
 RUNS = {"function": (FUNCTION_SOURCES, "259n"), "test": (TEST_SOURCES, "500n")}
 
@@ -221,6 +227,12 @@ def simulate(name, sources, stop, devices, environment, folder):
     return read_raw(folder / f"stress_{name}.raw"), float(seconds[1]) if seconds else float("nan")
 
 
+def compile_sequencer(folder, root=None):
+    """The sequencer for the test-mode sources, compiled into the run folder, where their d_cosim loads it."""
+    root = Path(root or Path.cwd())
+    compile_verilog([root / source for source in SEQUENCER_SOURCES], "sequencer_cosim", stimulus.SEQUENCER_PROGRAM, folder)
+
+
 def top_text(environment):
     """The netlist as the bench sees it: the cells, the top level and the bench's own instance."""
     texts = [Path(environment["SIGNOFF_NETLIST"]).read_text(), Path("cells/tolvex_top.spice").read_text()]
@@ -235,6 +247,7 @@ def main():
     if not devices:
         raise MeasurementError("the netlist holds no hv device")
 
+    compile_sequencer(folder)
     results, seconds = {}, 0.0
     for name, (sources, stop) in RUNS.items():
         waves, analysis = simulate(name, sources, stop, devices, environment, folder)

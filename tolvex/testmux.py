@@ -7,7 +7,7 @@ import numpy as np
 
 from . import MeasurementError, NoValue, run, stimulus
 from .spice import bench_folder, simulate
-from .stress import TEST_SOURCES, TSEL_PINS, hv_devices, top_text
+from .stress import TEST_SOURCES, TSEL_PINS, compile_sequencer, hv_devices, top_text
 from .waves import read_table
 
 UNIT_CURRENT = 7.843e-6
@@ -29,10 +29,14 @@ cloadn outn 0 0.5p
 * serve. Against reltol 1e-6 and 100 ps they move no segment's error by more than 0.006 %
 * at tt and slow_hot, in a third of the iterations.
 
+* The sequencer's bridges are XSPICE devices, for which ngspice drops trtol to 1 unless xtrtol
+* says otherwise, so xtrtol keeps the default of 7 that the slot readings were settled with.
+
 .control
 set wr_vecnames
 set wr_singlescale
 set numdgt=15
+set xtrtol=7
 save i(vtpad) {saves}
 tran 100p 500n 0 1n
 let ipad = -i(vtpad)
@@ -115,6 +119,7 @@ def segment_errors(time, pad, normal, weights=stimulus.WEIGHTS):
 def main():
     environment = os.environ
     folder = bench_folder(environment)
+    compile_sequencer(folder)
     simulate(deck(tn_probes(hv_devices(top_text(environment))), environment), folder, "testmux")
     table = read_table(folder / "testmux.dat")
     names = ["time", "ipad"] + [f"itn{segment}" for segment in range(stimulus.SEGMENTS)]
