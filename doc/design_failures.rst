@@ -464,3 +464,39 @@ specification's 15 %. The zout row cannot catch this fault, which stays in
 the configuration as a listed miss in signoff/pending. The row function_typ
 would refuse it (its span is 1.5 times the nominal), but that catch comes from
 the span check, not from the output impedance.
+
+Sequencer die too small for the power grid
+------------------------------------------
+At 55 % utilisation the flow's power grid step stopped with PDN-0185: the core
+was 49.44 um wide, and the platform's TopMetal1 straps need a 13.6 um offset
+and 40 um more, with a 17.5 um core margin besides. At 40 % utilisation the
+core is 57 um wide and the grid is built (``signoff sim signoff/tolvex.toml
+flow``).
+
+Slow detailed routing of the sequencer
+--------------------------------------
+At 40 % utilisation and a placement density of 0.65 the router left three
+violations after its second pass, and only its late pass on the worst areas
+cleared them, after 69 s (93 s of routing in all). At a placement density of
+0.55 it routes clean in four passes and 20 s.
+
+XSPICE devices lower trtol
+--------------------------
+The first testmux run with the sequencer's RTL in the deck took 284 s of
+analysis, with 1,137 of 5,630 time points rejected, against about 134 s with
+PWL tsel sources, because ngspice lowers trtol to 1 once a deck holds an
+XSPICE device (the bridges and d_cosim). ``set xtrtol=7`` keeps the default:
+the run takes 158 s and 11,292 iterations, and error_pct moves by less than
+0.001 % (``signoff sim signoff/tolvex.toml testmux --corner tt``, merged
+extraction).
+
+Stress reading low with the sequencer
+-------------------------------------
+With xtrtol at the stress deck's trtol of 50, the test-mode run read 2.904 V
+against 2.963 V with PWL tsel sources (fast_cold, merged extraction). A run of
+the first 45 ns at 10 ps steps gave the same 2.924 V peak with either source,
+so the circuit had not changed: the loose run stepped over the dip that each
+tsel edge leaves on gt, with time points 40 to 50 ps apart after the bridge's
+ramp where the PWL corners had left 5 to 20 ps. A whole run at 20 ps steps
+gives 2.9705 V. The test-mode run now keeps xtrtol at 7 and reads 2.953 V,
+17 mV below the 20 ps run, at 1.8 times its former iterations.

@@ -104,7 +104,7 @@ the case is not closed yet.
      - tsel is the register ANDed with ten, and ten has an on-chip pull-down.
      - Icarus case with trst_n inactive and ten low, and the function bench
        with the sequencer present
-     - no
+     - in part: the Icarus reset case runs as row logic_reset; the function bench still holds tsel low from its own sources
    * - 10
      - The ideal 8-bit 31/128 record gives 57.4 dBc at the planned phase, and
        every bin aliases some harmonic, so a 54 dBc circuit spur and the
@@ -145,7 +145,7 @@ the case is not closed yet.
        capacitance and a current-dependent cascode characteristic from block
        simulations with and without the complementary sources.
      - sfdr command figures nocomp_dbc and comp_gain_db (row comp_benefit)
-     - no
+     - yes
    * - 14
      - Every code of the unmerged DC sweep falls back on dynamic gmin stepping,
        single-bit codes included (codes 0 to 8 at tt took 4,822 Newton
@@ -202,7 +202,7 @@ the case is not closed yet.
        follower resistance or a faster pull-up is the circuit fix if a row
        moves.
      - row model_agreement at every corner
-     - no
+     - yes; the model leaves vsh out, because it agrees within 0.1 dB at tt without it
    * - 20
      - The README gave a CI time that a clean clone did not reproduce.
      - low
@@ -250,7 +250,7 @@ the case is not closed yet.
        sfdr command refuses a model record whose ideal SFDR differs from
        ideal_dbc. comp_gain_db is printed as computed.
      - rows model_agreement and comp_benefit
-     - no
+     - yes
    * - 25
      - SCA and SCB were drawn at 0.2 um, below the kit's 0.30 um minimum for
        sg13_hv_nmos.
