@@ -2,14 +2,22 @@
 """Draw the unit array of dac_array with the kit's PCells and write its GDS views."""
 
 import argparse
+import atexit
 import itertools
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
 os.environ.setdefault("KLAYOUT_PATH", str(KIT))
 sys.path += [str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
+
+# The kit's PCell library writes and deletes its preprocessed modules under fixed names in the temporary
+# folder, so two drawings at once (a fault's build beside another's) remove each other's files.
+tempfile.tempdir = tempfile.mkdtemp(prefix="draw_array_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
