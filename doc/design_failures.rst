@@ -500,3 +500,13 @@ tsel edge leaves on gt, with time points 40 to 50 ps apart after the bridge's
 ramp where the PWL corners had left 5 to 20 ps. A whole run at 20 ps steps
 gives 2.9705 V. The test-mode run now keeps xtrtol at 7 and reads 2.953 V,
 17 mV below the 20 ps run, at 1.8 times its former iterations.
+
+Two drawings at once
+--------------------
+In the CI run of c43167c the build of the dac_array configuration's fault
+stopped in the kit's PCell library with "No such file or directory:
+'/tmp/ntap1_code_pre.py'", because the tolvex configuration's fault was
+drawing its own copy at the same time. The library writes its preprocessed
+PCell modules into the temporary folder under fixed names and deletes them
+after loading, so one drawing removed the other's files. tools/draw_array.py
+now gives the library a temporary folder of its own.
