@@ -205,3 +205,13 @@ def test_garbled_values_stop_the_generator(tmp_path):
 def test_missing_linearity_run_fails(tmp_path):
     message = failure(["--run", str(CASES / "run"), "--linearity", str(tmp_path), "--out", str(tmp_path / "out")])
     assert "values.csv is missing" in message
+
+
+def test_sweep_without_rows_takes_the_main_run_corners(tmp_path):
+    # a sweep of fewer samples than its rows name leaves a values.csv with the header alone
+    sweep = tmp_path / "linearity"
+    shutil.copytree(CASES / "linearity", sweep)
+    (sweep / "spec" / "values.csv").write_text(",".join(datasheet.COLUMNS) + "\n")
+    written = datasheet.generate(CASES / "run", tmp_path / "out", sweep)
+    assert tmp_path / "out" / "linearity.png" in written
+    assert "| dnl |" not in (tmp_path / "out" / "characteristics.md").read_text()

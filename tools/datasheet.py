@@ -79,8 +79,9 @@ class Run:
         return self.corner + f" sample {self.sample}" * (self.sample is not None)
 
 
-def read_values_csv(path):
-    """The rows of signoff's spec/values.csv, refused unless every line is whole."""
+def read_values_csv(path, empty=False):
+    """The rows of signoff's spec/values.csv, refused unless every line is whole, and unless empty is allowed, when
+    it holds none."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
@@ -104,7 +105,7 @@ def read_values_csv(path):
         if netlist not in NETLISTS:
             raise MeasurementError(f"{path}, line {number}: the netlist {netlist!r} is none of {', '.join(NETLISTS)}")
         values.append(Value(row, where, value, unit, netlist))
-    if not values:
+    if not values and not empty:
         raise MeasurementError(f"{path} holds no value")
     return values
 
@@ -408,8 +409,10 @@ def generate(run, out, linearity=None):
     sources = [run / "spec" / "values.csv"]
     if linearity is not None:
         linearity = Path(linearity)
-        swept = read_values_csv(linearity / "spec" / "values.csv")
-        figures["linearity.png"] = (linearity_figure(linearity / "spec", corners_of(swept)), linearity)
+        # a sweep of fewer samples than the rows name leaves its values.csv without rows, so its runs are
+        # named by the corners of the main run
+        swept = read_values_csv(linearity / "spec" / "values.csv", empty=True)
+        figures["linearity.png"] = (linearity_figure(linearity / "spec", corners_of(swept or values)), linearity)
         rows = {value.row for value in values}
         values += [value for value in swept if value.row not in rows]
         sources.append(linearity / "spec" / "values.csv")
