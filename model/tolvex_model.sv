@@ -197,7 +197,6 @@ module tolvex_model (
         progress = (now - switch_at[k]) / (transition[k] / PS);
         progress = progress < 0.0 ? 0.0 : progress > 1.0 ? 1.0 : progress;
         share[k] = share_from[k] + (share_to[k] - share_from[k]) * progress;
-        moved = 0.0;
         top_branch_p[k] = branch_step(k, vbp[k], branch_in(k, 1'b1));
         moved = stepped - vbp[k];
         vbp[k] = stepped;
