@@ -19,11 +19,12 @@ PROBED_CODE = 16
 NEXT_STAGE = 0.5e-12
 AC_BRANCH = 1e9
 AC_OUTPUT = 50e6
-# share of the branch current that the injection takes over, up to almost all of it
-INJECTED = [0.0, 0.2, 0.4, 0.6, 0.7, 0.8, 0.85, 0.9, 0.93, 0.95, 0.97, 0.98, 0.99, 0.995]
+# the injection takes over up to almost all of the branch current
+ALMOST_ALL_MAIN = 0.998
+SWEEP_STEPS = 200
 ALMOST_ALL = 0.99
 LEAKAGE = 1e-6
-FIT_SLOPES = np.linspace(0.02, 0.2, 181)
+FIT_SLOPES = np.linspace(0.02, 0.2, 91)
 
 # normal mode: every TN gate on vbt and every test cascode's gate on vlo
 ARRAY_PORTS = ("outp outn tpad " + " ".join(f"s{k}" for k in range(SEGMENTS)) + " "
@@ -109,16 +110,28 @@ vtpad tpad 0 {{vdd - 0.24}}
 """
 
 
-def nodesets(probed=PROBED):
-    """Every internal node of the array near its level, so that each operating point starts close."""
-    levels = {"na": 0.59, "nc": 1.07, "nca": 0.59, "ncc": 1.06, "bp": 1.55, "bn": 1.55}
-    lines = []
+def array_nodes(probed=PROBED):
+    """The array's internal nodes by their names in the deck, with each node's kind."""
+    nodes = []
     for k in range(SEGMENTS):
         for suffix in (["a", "b"] if k < 7 else [""]):
-            names = [(f"xarray.{node}{k}{suffix}" if not (node in ("bp", "bn") and k == probed) else f"{node}{k}", value)
-                     for node, value in levels.items()]
-            lines.append(".nodeset " + " ".join(f"v({name})={value}" for name, value in names))
-    return "\n".join(lines)
+            for kind in ("na", "nc", "nca", "ncc", "bp", "bn"):
+                name = f"{kind}{k}" if kind in ("bp", "bn") and k == probed else f"xarray.{kind}{k}{suffix}"
+                nodes.append((name, kind))
+    return nodes
+
+
+def nodesets(levels, start=None):
+    """Every internal node of the array near its level, so that each operating point starts close: the solution at
+    code 0 where there is one, else guesses from the bias levels of the corner."""
+    if start is None:
+        vbn, vbc, vbt, vlo, vsh, vsl = levels
+        guess = {"na": vbc - vbn, "nc": vsh - vbn, "nca": vbc - vbn, "ncc": vsh - vbn, "bp": vbt - vbn, "bn": vbt - vbn}
+        start = {name: guess[kind] for name, kind in array_nodes()}
+    names = [name for name, _ in array_nodes()]
+    return "\n".join(".nodeset " + " ".join(f"v({name})={start[name]:.6g}" for name in names[i:i + 6])
+                     for i in range(0, len(names), 6))
+
 
 WEIGHTS_DECK = """{head}
 * loads through ammeters, so the array's current into each output is read directly
@@ -129,10 +142,43 @@ xloadn avdd loadn 0 rppd w=10u l=7.43u
 iinject avdd bp{probed} dc 0 ac 0
 
 .control
-shell rm -f weights.txt branch.txt
+shell rm -f weights.txt
 {weights}
+rusage all
+quit
+.endc
+.end
+"""
+
+START_DECK = """{head}
+vmp loadp outp 0
+vmn loadn outn 0
+xloadp avdd loadp 0 rppd w=10u l=7.43u
+xloadn avdd loadn 0 rppd w=10u l=7.43u
+
+.control
+op
+{prints}
+rusage all
+quit
+.endc
+.end
+"""
+
+# An operating point solved from the nodesets alone fails to converge at fast_cold once the injection
+# takes most of the branch current, so the injection is swept from none, each point from the last.
+BRANCH_DECK = """{head}
+vmp loadp outp 0
+vmn loadn outn 0
+xloadp avdd loadp 0 rppd w=10u l=7.43u
+xloadn avdd loadn 0 rppd w=10u l=7.43u
+iinject avdd bp{probed} dc 0
+
+.control
+set wr_singlescale
 alter vcode dc = {probed_code}
-{sweep}
+dc iinject 0 {stop:.6g} {step:.6g}
+wrdata branch.txt v(bp{probed}) v(vbt) i(vmp)
 rusage all
 quit
 .endc
@@ -146,7 +192,7 @@ vmn outn 0 dc {{vdd - 0.24}} ac 0
 iinject avdd bp{probed} dc 0 ac 0
 
 .control
-shell rm -f admittance.txt
+shell {remove}
 {cases}
 rusage all
 quit
@@ -163,7 +209,9 @@ TRANSIENT_DECK = """* model parameters at {corner}: switching instants of every 
 xdut d0 d1 d2 d3 d4 d5 d6 d7 clk ten {tsel_pins} iref outp outn tpad avdd dvdd 0 tolvex_top
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
-.option chgtol=3e-14
+* as in the sfdr bench, trtol 100 and chgtol 3e-14 C take longer steps where nothing switches; they
+* move the delays by 3 ps at fast_cold and take 18 % fewer iterations
+.option chgtol=3e-14 trtol=100
 
 .control
 set wr_vecnames
@@ -183,10 +231,23 @@ quit
 SWITCHING_CODES = [0, 255, 0]
 
 
-def _head(environment, cell, what, levels):
+def _head(environment, cell, what, levels, start=None):
     return HEAD.format(corner=environment.get("SIGNOFF_CORNER", "tt"), what=what, header=environment["SIGNOFF_HEADER"],
                        netlist=environment["SIGNOFF_NETLIST"], switches=switch_sources(), ports=ARRAY_PORTS,
-                       probed=PROBED, cell=cell, levels=levels, nodesets=nodesets())
+                       probed=PROBED, cell=cell, levels=levels, nodesets=nodesets(levels, start))
+
+
+def starting_point(environment, cell, levels, folder):
+    """The array's internal nodes at code 0, from guesses, for the nodesets of every later deck of the cell."""
+    prints = "\n".join(f'echo "{name} $&v({name})" >> start_{cell}.txt' for name, _ in array_nodes())
+    text = START_DECK.format(head=_head(environment, cell, "operating point at code 0", levels), prints=prints)
+    (Path(folder) / f"start_{cell}.txt").unlink(missing_ok=True)
+    simulate(text, folder, f"model_start_{cell}")
+    found = read_rows(Path(folder) / f"start_{cell}.txt", 1)
+    missing = [name for name, _ in array_nodes() if name not in found]
+    if missing:
+        raise MeasurementError(f"the operating point at code 0 gives no voltage for {', '.join(missing[:3])}")
+    return {name: values[0] for name, values in found.items()}
 
 
 def bias_levels(environment, folder):
@@ -199,37 +260,29 @@ def bias_levels(environment, folder):
     return rows[0]
 
 
-def weights_deck(environment, cell, levels):
+def weights_deck(environment, cell, levels, start):
     weights = "\n".join(f"alter vcode dc = {code}\nop\n"
                         f"echo \"{code} $&i(vmp) $&i(vmn) $&v(loadp) $&v(loadn)\" >> weights.txt" for code in basis_codes())
-    return WEIGHTS_DECK.format(head=_head(environment, cell, "segment currents and the branch characteristic", levels),
-                               probed=PROBED, probed_code=PROBED_CODE, weights=weights, sweep="{sweep}")
+    return WEIGHTS_DECK.format(head=_head(environment, cell, "segment currents", levels, start), probed=PROBED, weights=weights)
 
 
-def branch_sweep(main):
-    """Injection into the probed branch node at the main current, then its admittance at three currents."""
-    lines = []
-    for share in INJECTED:
-        lines += [f"alter iinject dc = {share * main:.6g}", "op",
-                  f"echo \"{share * main:.6g} $&v(bp{PROBED}) $&v(vbt) $&i(vmp)\" >> branch.txt"]
-    return "\n".join(lines)
+def branch_deck(environment, cell, levels, start, main):
+    """Injection into the probed branch node at the main current, from none up to almost all of it."""
+    return BRANCH_DECK.format(head=_head(environment, cell, "branch characteristic", levels, start), probed=PROBED,
+                              probed_code=PROBED_CODE, stop=ALMOST_ALL_MAIN * main, step=ALMOST_ALL_MAIN * main / SWEEP_STEPS)
 
 
-def branch_admittance(main, comp):
-    """Y of the probed branch node at the main current, the complementary current and almost none."""
-    cases = [("main", PROBED_CODE, 0.0), ("comp", 0, 0.0), ("none", 0, ALMOST_ALL * comp)]
-    lines = ["alter iinject ac = 1"]
-    for name, code, injected in cases:
-        lines += [f"alter vcode dc = {code}", f"alter iinject dc = {injected:.6g}",
-                  f"ac lin 1 {AC_BRANCH:g} {AC_BRANCH:g}",
-                  f"let y = 1 / v(bp{PROBED})", "let yr = real(y)", "let yi = imag(y)",
-                  f"echo \"branch_{name} $&yr $&yi\" >> admittance.txt", "destroy all"]
-    lines += ["alter iinject ac = 0", "alter iinject dc = 0"]
-    return lines
+def ac_branch(name, code, injected):
+    return [f"alter vcode dc = {code}", f"alter iinject dc = {injected:.6g}", "alter iinject ac = 1",
+            f"ac lin 1 {AC_BRANCH:g} {AC_BRANCH:g}",
+            f"let y = 1 / v(bp{PROBED})", "let yr = real(y)", "let yi = imag(y)",
+            f"echo \"branch_{name} $&yr $&yi\" >> admittance.txt", "destroy all",
+            "alter iinject ac = 0", "alter iinject dc = 0"]
 
 
-def admittance_deck(environment, cell, levels, main, comp):
-    lines = branch_admittance(main, comp)
+def admittance_deck(environment, cell, levels, start):
+    """Y of the probed branch node at the main and the complementary current, and of each output."""
+    lines = ac_branch("main", PROBED_CODE, 0.0) + ac_branch("comp", 0, 0.0)
     for name, code in [("code0", 0), ("code255", 255)]:
         lines += [f"alter vcode dc = {code}"]
         for port, source in (("p", "vmp"), ("n", "vmn")):
@@ -237,8 +290,15 @@ def admittance_deck(environment, cell, levels, main, comp):
                       f"let y = -i({source})", "let yr = real(y)", "let yi = imag(y)",
                       f"echo \"{name}_{port} $&yr $&yi\" >> admittance.txt",
                       "destroy all", f"alter {source} ac = 0"]
-    return ADMITTANCE_DECK.format(head=_head(environment, cell, "branch and output admittance", levels), probed=PROBED,
-                                  cases="\n".join(lines))
+    return ADMITTANCE_DECK.format(head=_head(environment, cell, "branch and output admittance", levels, start), probed=PROBED,
+                                  cases="\n".join(lines), remove="rm -f admittance.txt")
+
+
+def idle_branch_deck(environment, cell, levels, start, comp, voltage):
+    """Y of the probed branch node with almost no current, started from the voltage that the sweep found."""
+    start = {**start, f"bp{PROBED}": voltage}
+    return ADMITTANCE_DECK.format(head=_head(environment, cell, "branch admittance at almost no current", levels, start),
+                                  probed=PROBED, cases="\n".join(ac_branch("none", 0, ALMOST_ALL * comp)), remove="true")
 
 
 def transient_deck(environment, root):
@@ -246,7 +306,8 @@ def transient_deck(environment, root):
     saves = " ".join(f"v(xdut.s{k}) v(xdut.sb{k})" for k in range(SEGMENTS))
     lets = "\n".join(f"let g{k} = v(xdut.s{k}) - v(xdut.sb{k})" for k in range(SEGMENTS))
     columns = " ".join(f"g{k}" for k in range(SEGMENTS))
-    stop = stimulus.rising_edge(len(SWITCHING_CODES) - 1) + 1e-9
+    # the gates turn off more than 1 ns after the edge at slow_hot
+    stop = stimulus.rising_edge(len(SWITCHING_CODES) - 1) + 2e-9
     return TRANSIENT_DECK.format(corner=environment.get("SIGNOFF_CORNER", "tt"), header=environment["SIGNOFF_HEADER"],
                                  netlist=environment["SIGNOFF_NETLIST"], root=root, sources=stimulus.include(SWITCHING_CODES, "switching codes"),
                                  tsel_pins=pins, saves=saves, lets=lets, columns=columns, stop=stop)
@@ -327,7 +388,7 @@ def fit_cascode(gate_source, current):
         fitted = scale * np.log1p(np.exp((gate_source - vth) / slope))
         return float(np.sum(((fitted - root) / root) ** 2)), vth
 
-    slopes, scales = FIT_SLOPES, np.geomspace(root.min() / 50, root.max(), 200)
+    slopes, scales = FIT_SLOPES, np.geomspace(root.min() / 50, root.max(), 100)
     for _ in range(4):
         best = min(((error(slope, scale)[0], slope, scale) for slope in slopes for scale in scales))
         if not math.isfinite(best[0]):
@@ -376,25 +437,34 @@ def characterize(environment, folder, weights_cell="dac_array", root=None):
 
     # segment currents, then the branch characteristic at b4's main current
     levels = bias_levels(environment, folder)
-    simulate(weights_deck(environment, weights_cell, levels).replace("{sweep}", ""), folder, "model_weights")
+    start = starting_point(environment, weights_cell, levels, folder)
+    simulate(weights_deck(environment, weights_cell, levels, start), folder, "model_weights")
     rows = read_rows(folder / "weights.txt", 4)
     main, comp = segment_currents(rows)
     if weights_cell != cell:
-        simulate(weights_deck(environment, cell, levels).replace("{sweep}", ""), folder, "model_nominal")
+        start = starting_point(environment, cell, levels, folder)
+        simulate(weights_deck(environment, cell, levels, start), folder, "model_nominal")
         nominal = read_rows(folder / "weights.txt", 4)
     else:
         nominal = rows
     nominal_main, nominal_comp = segment_currents(nominal)
-    simulate(weights_deck(environment, cell, levels).replace("{sweep}", branch_sweep(nominal_main[PROBED])), folder, "model_branch")
+    simulate(branch_deck(environment, cell, levels, start, nominal_main[PROBED]), folder, "model_branch")
     sweep = np.array(list(read_rows_ordered(folder / "branch.txt", 4)))
     injected, branch_v, gate_v, outp_i = sweep.T
+    if len(injected) < SWEEP_STEPS or injected[-1] < 0.99 * ALMOST_ALL_MAIN * nominal_main[PROBED]:
+        raise MeasurementError(f"the branch sweep stops at {injected[-1]:.4g} A")
     # the cascode carries the main current less what the injection takes over, read at the output
     cascode_i = nominal_main[PROBED] + (outp_i - outp_i[0])
     units = WEIGHTS[PROBED]
-    ispec, vth, slope = fit_cascode(gate_v - branch_v, cascode_i / units)
+    # every fourth point of the sweep serves the fit
+    ispec, vth, slope = fit_cascode((gate_v - branch_v)[::4], cascode_i[::4] / units)
 
     # branch and output admittance
-    simulate(admittance_deck(environment, cell, levels, nominal_main[PROBED], nominal_comp[PROBED]), folder, "model_admittance")
+    simulate(admittance_deck(environment, cell, levels, start), folder, "model_admittance")
+    # the branch voltage where the cascode carries what the complementary current leaves once almost all is injected
+    left = (1 - ALMOST_ALL) * nominal_comp[PROBED]
+    idle_v = float(np.interp(left, cascode_i[::-1], branch_v[::-1]))
+    simulate(idle_branch_deck(environment, cell, levels, start, nominal_comp[PROBED], idle_v), folder, "model_idle")
     y = {name: complex(*values) for name, values in read_rows(folder / "admittance.txt", 2).items()}
     omega_branch, omega_out = 2 * math.pi * AC_BRANCH, 2 * math.pi * AC_OUTPUT
     cbranch = y["branch_comp"].imag / omega_branch / units
