@@ -1,12 +1,11 @@
-Tolvex output impedance at 50 MHz for every code, loads removed
-
-.include $ROOT/cells/tolvex_top.spice
-.include $ROOT/benches/normal_mode.inc
+* the converter without its loads, outputs held at mid-scale, the code from vcode
+.include {root}/cells/tolvex_top.spice
+.include {root}/benches/normal_mode.inc
 
 vclk clk_drive 0 {dvdd}
 rclk clk_drive clk 100
 
-.include $ROOT/benches/code_bits.inc
+.include {root}/benches/code_bits.inc
 
 * the top without its 200 ohm loads, outputs held at mid-scale
 xcore d0 d1 d2 d3 d4 d5 d6 d7 clk ten tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 tsel8 tsel9 tsel10 tsel11 iref
@@ -24,21 +23,3 @@ vn outn 0 dc {vdd - 0.24} portnum 2 z0 1
 * plain iteration that always fails is skipped. Steps of 5 in gmin, given up after 25 iterations,
 * take half the iterations of the default steps of 10 at every code.
 .option noopiter gminfactor=5 itl2=25
-
-.control
-shell rm -f zout.txt
-set code = 0
-while $code < 256
-  alter vcode dc = $code
-  sp lin 1 50meg 50meg
-  * port admittances with the other output held, from the two-port s-parameters
-  let den = (1 + s_1_1) * (1 + s_2_2) - s_1_2 * s_2_1
-  let zp = mag(den / ((1 - s_1_1) * (1 + s_2_2) + s_1_2 * s_2_1))
-  let zn = mag(den / ((1 + s_1_1) * (1 - s_2_2) + s_1_2 * s_2_1))
-  echo "$code $&zp $&zn" >> zout.txt
-  destroy all
-  let next = $code + 1
-  set code = "$&next"
-end
-.endc
-.end
