@@ -510,3 +510,34 @@ drawing its own copy at the same time. The library writes its preprocessed
 PCell modules into the temporary folder under fixed names and deletes them
 after loading, so one drawing removed the other's files. tools/draw_array.py
 now gives the library a temporary folder of its own.
+
+Model block simulations at fast_cold
+------------------------------------
+In the CI run of c43167c the sfdr bench at fast_cold spent over 8 CPU minutes
+on one operating point of the branch injection (85 % of b4's main current
+injected) and was stopped, and its 13 operating points of segment currents
+had needed 12,706 iterations. Every operating point of those decks started
+from nodesets fixed at the levels of tt, which lie 0.05 to 0.15 V away at
+fast_cold. A dc sweep over the basis codes failed outright at the fifth code.
+The decks now take their nodesets from one operating point at code 0, itself
+started from guesses placed below the corner's bias levels (vbc - vbn for the
+source nodes, vsh - vbn for the switch nodes, vbt - vbn for the branch nodes),
+which converges in 8 or 9 iterations at every corner. The injection is swept
+by continuation, and the admittance at almost no current starts from the
+branch voltage that the sweep found. The 13 operating points take 114
+iterations at tt, slow_cold and fast_cold (the decks of that CI run's netlists).
+
+CI over its budget
+------------------
+The CI run of c43167c took 38.6 minutes on 8 cores and 217.6 CPU minutes,
+against 30 and 200, with the model bench's 10 samples, the model in each sfdr
+run, the flow and the faults added. zout alone took 41 to 58 CPU minutes of
+it, 256 operating points a corner, each through gmin stepping in the whole
+converter. Because a segment's output admittance does not depend on what the
+others do, the zout bench now simulates the 13 codes that give every segment
+(0, each binary bit alone, 32 to 224 in steps of 32), checks their sum at 31,
+127, 159, 170, 223 and 255, lets the sum name each output's extreme codes and
+simulates those too. At tt it simulates 20 codes in 54 s and gives 0.674 %
+(0.674 % from the 256 codes of the CI run of 975ef66), with the sum within
+0.0033 % of the check codes (``signoff sim signoff/tolvex.toml zout --corner
+tt``, merged extraction).
