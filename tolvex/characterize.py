@@ -436,13 +436,13 @@ def characterize(environment, folder, weights_cell="dac_array", root=None):
     vdd = float(environment.get("SIGNOFF_VDD", "3.3"))
 
     # segment currents, then the branch characteristic at b4's main current
+    # the unmerged array names its internal nodes as the merged one does, so one solution starts both
     levels = bias_levels(environment, folder)
-    start = starting_point(environment, weights_cell, levels, folder)
+    start = starting_point(environment, cell, levels, folder)
     simulate(weights_deck(environment, weights_cell, levels, start), folder, "model_weights")
     rows = read_rows(folder / "weights.txt", 4)
     main, comp = segment_currents(rows)
     if weights_cell != cell:
-        start = starting_point(environment, cell, levels, folder)
         simulate(weights_deck(environment, cell, levels, start), folder, "model_nominal")
         nominal = read_rows(folder / "weights.txt", 4)
     else:
