@@ -187,7 +187,7 @@ def test_generator_writes_every_plot(tmp_path):
 
 
 @pytest.mark.parametrize("missing", ["spec/values.csv", "spec/step/tt/step.dat", "spec/step/slow_hot/run.log",
-                                     "spec/zout/tt/zout.txt", "spec/sfdr/tt/samples.txt", "spec/sfdr/tt/cells.spice"])
+                                     "spec/zout/tt/zout_first.txt", "spec/sfdr/tt/samples.txt", "spec/sfdr/tt/cells.spice"])
 def test_missing_input_fails(tmp_path, missing):
     run = copied_run(tmp_path)
     (run / missing).unlink()
