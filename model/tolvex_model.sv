@@ -16,7 +16,7 @@ module tolvex_model (
   localparam int SEGMENTS = 12;
   localparam real DT = 40.0;  // ps
   localparam real PS = 1e-12;
-  localparam real SETTLED = 1e-9;  // V a step
+  localparam real SETTLED = 1e-7;  // V a step, 0.6 uV at the samples of the sfdr record
 
   // supply and load, the array's output admittance at low current, and what each unit conducting
   // main current adds
