@@ -111,15 +111,23 @@ def read_values_csv(path, empty=False):
     return values
 
 
-def characteristics(values):
-    """(row, minimum, typical, maximum, unit, netlist, corners) for each row, in the order of the file."""
+# rows that no transistor netlist gives
+SOURCES = {"model_agreement": "model against transistors", "comp_benefit": "model", "sfdr124": "model with mismatch",
+           "logic_bench": "RTL in Icarus", "logic_reset": "RTL in Icarus", "flow_drc": "routed sequencer",
+           "flow_setup": "routed sequencer", "flow_hold": "routed sequencer"}
+
+
+def characteristics(values, labels=None):
+    """(row, minimum, typical, maximum, unit, source, corners) for each row, in the order of the file. The source
+    is the row's own where SOURCES or labels name one, else the netlist that values.csv gives."""
+    labels = {**(labels or {}), **SOURCES}
     table = []
     for row in dict.fromkeys(value.row for value in values):
         own = [value for value in values if value.row == row]
         numbers = [value.value for value in own]
         typical = [value.value for value in own if value.corner == TYPICAL and value.plain]
         table.append((row, min(numbers), float(np.mean(typical)) if typical else None, max(numbers),
-                      own[0].unit, ", ".join(dict.fromkeys(value.netlist for value in own)),
+                      own[0].unit, labels.get(row) or ", ".join(dict.fromkeys(value.netlist for value in own)),
                       ", ".join(dict.fromkeys(value.corner or "layout" for value in own))))
     return table
 
@@ -128,10 +136,10 @@ def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
-def characteristics_markdown(values, source):
+def characteristics_markdown(values, source, labels=None):
     lines = [f"<!-- {STAMP} from {source} -->", "",
-             "| Row | Min | Typ (tt) | Max | Unit | Netlist | Corners |", "|---|---|---|---|---|---|---|"]
-    for row, low, typical, high, unit, netlist, corners in characteristics(values):
+             "| Row | Min | Typ (tt) | Max | Unit | Source | Corners |", "|---|---|---|---|---|---|---|"]
+    for row, low, typical, high, unit, netlist, corners in characteristics(values, labels):
         lines.append(f"| {row} | {number(low)} | {number(typical)} | {number(high)} | {unit} | {netlist} | {corners} |")
     lines += ["", "Min and max are taken over every corner, supply condition and mismatch sample of the run. Typ is the "
               "value at tt with no condition changed, or the mean of its samples there."]
@@ -423,6 +431,9 @@ def generate(run, out, linearity=None):
     figures = {name: (make(run / "spec", corners), run) for name, make in
                (("step.png", step_figure), ("zout.png", zout_figure), ("spectrum.png", spectrum_figure))}
     sources = [run / "spec" / "values.csv"]
+    # the transistor rows run on the netlist of the step bench's runs, which every corner shares
+    transistors = "transistors, " + netlist_of(plain_runs(run / "spec", "step", corners)[0].folder)
+    labels = {value.row: transistors for value in values if value.netlist == "schematic"}
     if linearity is not None:
         linearity = Path(linearity)
         # a sweep of fewer samples than the rows name leaves its values.csv without rows, so its runs are
@@ -430,9 +441,13 @@ def generate(run, out, linearity=None):
         swept = read_values_csv(linearity / "spec" / "values.csv", empty=True)
         figures["linearity.png"] = (linearity_figure(linearity / "spec", corners_of(swept or values)), linearity)
         rows = {value.row for value in values}
-        values += [value for value in swept if value.row not in rows]
+        added = [value for value in swept if value.row not in rows]
+        values += added
+        if added:
+            sweep = runs_of(linearity / "spec", "linearity_sweep", corners_of(swept))[0].folder
+            labels.update({value.row: "transistors, " + netlist_of(sweep) + ", mismatch" for value in added})
         sources.append(linearity / "spec" / "values.csv")
-    table = characteristics_markdown(values, " and ".join(map(str, sources)))
+    table = characteristics_markdown(values, " and ".join(map(str, sources)), labels)
 
     out.mkdir(parents=True, exist_ok=True)
     for name, (figure, source) in figures.items():
