@@ -8,7 +8,7 @@ import numpy as np
 
 from . import MeasurementError, stimulus
 from .settling import crossing
-from .spice import simulate
+from .spice import simulate, whole_converter
 from .waves import read_table
 
 SEGMENTS = stimulus.SEGMENTS
@@ -133,12 +133,14 @@ def nodesets(levels, start=None):
                      for i in range(0, len(names), 6))
 
 
-WEIGHTS_DECK = """{head}
-* loads through ammeters, so the array's current into each output is read directly
-vmp loadp outp 0
+# loads through ammeters, so the array's current into each output is read directly
+LOADS = """vmp loadp outp 0
 vmn loadn outn 0
 xloadp avdd loadp 0 rppd w=10u l=7.43u
-xloadn avdd loadn 0 rppd w=10u l=7.43u
+xloadn avdd loadn 0 rppd w=10u l=7.43u"""
+
+WEIGHTS_DECK = """{head}
+""" + LOADS + """
 iinject avdd bp{probed} dc 0 ac 0
 
 .control
@@ -151,10 +153,7 @@ quit
 """
 
 START_DECK = """{head}
-vmp loadp outp 0
-vmn loadn outn 0
-xloadp avdd loadp 0 rppd w=10u l=7.43u
-xloadn avdd loadn 0 rppd w=10u l=7.43u
+""" + LOADS + """
 
 .control
 op
@@ -168,10 +167,7 @@ quit
 # An operating point solved from the nodesets alone fails to converge at fast_cold once the injection
 # takes most of the branch current, so the injection is swept from none, each point from the last.
 BRANCH_DECK = """{head}
-vmp loadp outp 0
-vmn loadn outn 0
-xloadp avdd loadp 0 rppd w=10u l=7.43u
-xloadn avdd loadn 0 rppd w=10u l=7.43u
+""" + LOADS + """
 iinject avdd bp{probed} dc 0
 
 .control
@@ -201,14 +197,7 @@ quit
 """
 
 TRANSIENT_DECK = """* model parameters at {corner}: switching instants of every segment
-.include {header}
-.include {netlist}
-.include {root}/cells/tolvex_top.spice
-.include {root}/benches/normal_mode.inc
-{sources}
-xdut d0 d1 d2 d3 d4 d5 d6 d7 clk ten {tsel_pins} iref outp outn tpad avdd dvdd 0 tolvex_top
-cloadp outp 0 0.5p
-cloadn outn 0 0.5p
+{converter}
 * as in the sfdr bench, trtol 100 and chgtol 3e-14 C take longer steps where nothing switches; they
 * move the delays by 3 ps at fast_cold and take 18 % fewer iterations
 .option chgtol=3e-14 trtol=100
@@ -301,16 +290,15 @@ def idle_branch_deck(environment, cell, levels, start, comp, voltage):
                                   probed=PROBED, cases="\n".join(ac_branch("none", 0, ALMOST_ALL * comp)), remove="true")
 
 
-def transient_deck(environment, root):
-    pins = " ".join(f"tsel{k}" for k in range(SEGMENTS))
+def transient_deck(environment):
     saves = " ".join(f"v(xdut.s{k}) v(xdut.sb{k})" for k in range(SEGMENTS))
     lets = "\n".join(f"let g{k} = v(xdut.s{k}) - v(xdut.sb{k})" for k in range(SEGMENTS))
     columns = " ".join(f"g{k}" for k in range(SEGMENTS))
     # the gates turn off more than 1 ns after the edge at slow_hot
     stop = stimulus.rising_edge(len(SWITCHING_CODES) - 1) + 2e-9
-    return TRANSIENT_DECK.format(corner=environment.get("SIGNOFF_CORNER", "tt"), header=environment["SIGNOFF_HEADER"],
-                                 netlist=environment["SIGNOFF_NETLIST"], root=root, sources=stimulus.include(SWITCHING_CODES, "switching codes"),
-                                 tsel_pins=pins, saves=saves, lets=lets, columns=columns, stop=stop)
+    sources = stimulus.include(SWITCHING_CODES, "switching codes")
+    return TRANSIENT_DECK.format(corner=environment.get("SIGNOFF_CORNER", "tt"), converter=whole_converter(environment, sources),
+                                 saves=saves, lets=lets, columns=columns, stop=stop)
 
 
 def read_rows(path, columns):
@@ -421,7 +409,7 @@ def switching(path, segments=SEGMENTS):
     return result
 
 
-def characterize(environment, folder, weights_cell="dac_array", root=None):
+def characterize(environment, folder, weights_cell="dac_array"):
     """Run the block simulations in folder and return the model's parameters as (name, value) pairs.
 
     The segment currents come from weights_cell, which a mismatch run names as the unmerged array. Every
@@ -429,7 +417,6 @@ def characterize(environment, folder, weights_cell="dac_array", root=None):
     """
     cell = "dac_array"
     folder = Path(folder)
-    root = Path(root or Path.cwd())
     probes = {name: probe_subckt(environment["SIGNOFF_NETLIST"], name, [f"bp{PROBED}", f"bn{PROBED}"])
               for name in dict.fromkeys([cell, weights_cell])}
     (folder / "probe.spice").write_text("".join(probes.values()))
@@ -485,7 +472,7 @@ def characterize(environment, folder, weights_cell="dac_array", root=None):
                   ("cbranch", cbranch), ("cbranch_off", cbranch_off), ("comp", 1.0)]
 
     # switching instants through the real front end
-    simulate(transient_deck(environment, root), folder, "model_switching")
+    simulate(transient_deck(environment), folder, "model_switching")
     timing = switching(folder / "switching.dat")
     for k in range(SEGMENTS):
         on, off, ramp = timing[k]

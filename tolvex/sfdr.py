@@ -9,7 +9,7 @@ import numpy as np
 from . import MeasurementError, characterize, model, run, stimulus
 from .function import SAMPLE_DELAY, sample_times
 from .spectrum import best_phase, sfdr_dbc, tone_codes
-from .spice import bench_folder, simulate
+from .spice import bench_folder, simulate, whole_converter
 from .waves import read_table
 
 CYCLES = 31
@@ -20,14 +20,7 @@ IDEAL_TARGET = 60.0
 IDEAL_AGREEMENT = 1e-6
 
 DECK = """* sfdr at {corner}
-.include {header}
-.include {netlist}
-.include {root}/cells/tolvex_top.spice
-.include {root}/benches/normal_mode.inc
-{sources}
-xdut d0 d1 d2 d3 d4 d5 d6 d7 clk ten {tsel_pins} iref outp outn tpad avdd dvdd 0 tolvex_top
-cloadp outp 0 0.5p
-cloadn outn 0 0.5p
+{converter}
 * trtol 100 rather than ngspice's 7 takes half the time and moves the tone figure by less
 * than 0.01 dB at tt and slow_hot. chgtol 3e-14 C rather than 1e-14 C lets the small
 * devices' charges take longer steps at the clock edges, as in the function bench, with
@@ -57,11 +50,9 @@ def tone_record(phase):
 
 
 def deck(codes, environment):
-    pins = " ".join(f"tsel{segment}" for segment in range(stimulus.SEGMENTS))
     stop = stimulus.rising_edge(len(codes) - 1) + SAMPLE_DELAY + 0.5e-9
-    return DECK.format(corner=environment.get("SIGNOFF_CORNER", "tt"), header=environment["SIGNOFF_HEADER"],
-                       netlist=environment["SIGNOFF_NETLIST"], root=Path.cwd(), sources=stimulus.include(codes, "tone codes"),
-                       tsel_pins=pins, stop=stop)
+    return DECK.format(corner=environment.get("SIGNOFF_CORNER", "tt"),
+                       converter=whole_converter(environment, stimulus.include(codes, "tone codes")), stop=stop)
 
 
 def model_samples(compiled, parameters, edges, codes, instants, folder, name):

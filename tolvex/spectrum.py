@@ -7,8 +7,8 @@ import numpy as np
 from . import MeasurementError
 
 
-def sfdr_dbc(samples, cycles):
-    """Fundamental power over the largest other bin up to Nyquist, in dB. DC is left out."""
+def power_spectrum(samples, cycles):
+    """One-sided power of every bin from DC to Nyquist, and the fundamental's."""
     record = np.asarray(samples, dtype=float)
     if record.ndim != 1 or len(record) < 8:
         raise MeasurementError("a record needs at least 8 samples")
@@ -22,6 +22,12 @@ def sfdr_dbc(samples, cycles):
     fundamental = power[int(cycles)]
     if fundamental <= 0:
         raise MeasurementError("the record has no power at the fundamental")
+    return power, fundamental
+
+
+def sfdr_dbc(samples, cycles):
+    """Fundamental power over the largest other bin up to Nyquist, in dB. DC is left out."""
+    power, fundamental = power_spectrum(samples, cycles)
     others = np.delete(power[1:], int(cycles) - 1)
     spur = max(others.max(), fundamental * 1e-30)
     return 10 * math.log10(fundamental / spur)

@@ -4,7 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import MeasurementError
+from . import MeasurementError, stimulus
 
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector"
                     r"|vector \S+ is not available")
@@ -29,3 +29,20 @@ def simulate(text, folder, name):
         first = ERRORS.search(log)
         raise MeasurementError(f"ngspice failed ({first[0] if first else f'exit {done.returncode}'}); see {path.with_suffix('.log')}")
     return log
+
+
+TOP = """.include {header}
+.include {netlist}
+.include {root}/cells/tolvex_top.spice
+.include {root}/benches/normal_mode.inc
+{sources}
+xdut d0 d1 d2 d3 d4 d5 d6 d7 clk ten {tsel_pins} iref outp outn tpad avdd dvdd 0 tolvex_top
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p"""
+
+
+def whole_converter(environment, sources):
+    """The converter in normal mode with its next-stage loads, driven by the given clock and data sources."""
+    pins = " ".join(f"tsel{segment}" for segment in range(stimulus.SEGMENTS))
+    return TOP.format(header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"], root=Path.cwd(),
+                      sources=sources, tsel_pins=pins)

@@ -26,6 +26,7 @@ from tolvex import MeasurementError, NoValue, stimulus  # noqa: E402
 from tolvex.linearity import dnl_inl, in_code_order  # noqa: E402
 from tolvex.settling import crossing  # noqa: E402
 from tolvex.sfdr import CYCLES, LENGTH  # noqa: E402
+from tolvex.spectrum import power_spectrum  # noqa: E402
 from tolvex.waves import read_table, read_values  # noqa: E402
 from tolvex.zout import variation_pct  # noqa: E402
 from tolvex.zout_bench import read_impedances, segment_admittances, summed  # noqa: E402
@@ -318,17 +319,8 @@ def read_samples(path):
 
 
 def spectrum_dbc(samples, cycles):
-    """Level of every bin from DC to Nyquist against the fundamental, in dBc, as tolvex.spectrum counts power."""
-    record = np.asarray(samples, dtype=float)
-    if record.ndim != 1 or len(record) < 8 or not np.all(np.isfinite(record)):
-        raise MeasurementError("a record needs at least 8 finite samples")
-    if int(cycles) != cycles or not 0 < cycles < len(record) / 2:
-        raise MeasurementError(f"{cycles} cycles do not fall in a bin below Nyquist of {len(record)} samples")
-    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
-    power[1:(len(record) + 1) // 2] *= 2
-    fundamental = power[int(cycles)]
-    if fundamental <= 0:
-        raise MeasurementError("the record has no power at the fundamental")
+    """Level of every bin from DC to Nyquist against the fundamental, in dBc."""
+    power, fundamental = power_spectrum(samples, cycles)
     return 10 * np.log10(np.maximum(power, fundamental * 1e-30) / fundamental)
 
 
