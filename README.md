@@ -14,58 +14,84 @@ spans plus and minus 1.6 mA into 200 ohm of rppd per output, with 0.5 pF of next
  tclk trst_n ten --> sequencer --> tsel[11:0] --> test mux (gn, gt) --> array test cascodes --> tpad
 ```
 
-The sequencer is not built yet, so the transistor top (tolvex_top) brings tsel[11:0] out as pins and the benches drive
-them.
+The sequencer is synthesisable SystemVerilog (rtl/tolvex_sequencer.sv) on the tester clock. The transistor top
+(tolvex_top) brings tsel[11:0] out as pins, and the test-mode benches drive them from the sequencer's RTL, which runs
+inside the ngspice deck through d_cosim with Icarus. A timed real-number model of the converter (model/tolvex_model.sv)
+takes its parameters from block simulations at each corner and replays the sfdr bench's record. The datasheet, a
+reference manual for users of the IP, is doc/datasheet.md.
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` in a fresh clone of commit 975ef66 on 8 cores (`signoff run
+Every figure below comes from one CI run, `.ci/run` in a fresh clone of commit 916f911 on 8 cores (`signoff run
 signoff/tolvex.toml`, all four corners), unless the row says otherwise. The transistor rows simulate the merged
 extraction of the drawn array with every other block on its schematic. signoff's table says "met on the schematic"
 and its spec/values.csv "schematic" for these runs, because the converter as a whole has no layout yet, although the
 netlist of each run holds the merged extraction of dac_array. The row on the drawn array alone comes from `signoff
-run signoff/dac_array.toml` in the same run. Limits are the specification's.
+run signoff/dac_array.toml` in the same run, and the model rows from the real-number model in Icarus. Limits are the
+specification's, and the project's own rows say so.
 
-| Row | Specification's limit | tt | slow_cold | slow_hot | fast_cold | Status |
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| function_typ, error against the line through codes 0 and 255 | at most 1 LSB | 0.175 | | | | met |
+| function_typ, error against the line through codes 0 and 255 | at most 1 LSB | 0.175 |  |  |  | met |
 | function, the same at every corner | at most 1 LSB | 0.175 | 0.145 | 0.223 | 0.144 | met |
-| function_supplies, AVDD 3.0 and 3.6 V | at most 1 LSB | | 0.145, 0.147 | | 0.145, 0.144 | met |
+| function_supplies, AVDD 3.0 and 3.6 V | at most 1 LSB (project) | | 0.145, 0.147 | | 0.145, 0.144 | met |
 | settling, full-scale step to 0.5 LSB from the clk edge | at most 3.5 ns | 2.70 | 2.73 | 3.23 | 2.25 | met |
-| settling_supplies, AVDD 3.0 and 3.6 V | at most 3.5 ns | | 2.73, 2.71 | | 2.26, 2.25 | met |
+| settling_supplies, AVDD 3.0 and 3.6 V | at most 3.5 ns (project) | | 2.73, 2.71 | | 2.26, 2.25 | met |
 | zout, output impedance spread at 50 MHz, loads removed | at most 15 % | 0.67 | 0.75 | 0.86 | 0.61 | met |
 | zout of the drawn array alone | at most 15 % | 0.66 | 0.70 | 0.82 | 0.60 | met |
-| testmux, pad current against the TN current, worst segment | at most 1 % | 0.24 | 0.30 | 0.30 | 0.21 | met |
+| zout_superposition, the sum of the basis codes against the check codes | at most 0.1 % (project) | 0.0033 | 0.0036 | 0.0038 | 0.0024 | met |
+| testmux, pad current against the TN current, worst segment | at most 1 % | 0.24 | 0.30 | 0.31 | 0.21 | met |
 | sfdr, 60.5 MHz, 31 cycles in 128 samples | at least 48 dBc | 61.23 | 61.24 | 61.20 | 61.25 | met |
-| power, both supplies, 60.5 MHz full-scale tone | at most 22 mW | 17.24 | | | | met |
-| stress, largest hv gate-oxide voltage, function and test-mode runs | at most 3.3 V | | | | 2.963 | met |
-| startup, worst bias output 5 us after an AVDD ramp | at most 1 % | 0.025 | 0.041 | 0.014 | 0.0009 | met |
+| power, both supplies, 60.5 MHz full-scale tone | at most 22 mW | 17.24 |  |  |  | met |
+| stress, largest hv gate-oxide voltage, function and test-mode runs | at most 3.3 V (project) |  |  |  | 2.953 | met |
+| startup, worst bias output 5 us after an AVDD ramp | at most 1 % (project) | 0.0254 | 0.0413 | 0.0143 | 0.0009 | met |
+| model_agreement, model against transistors, SFDR at 60.5 MHz (model) | at most 3 dB | 0.084 | 0.080 | 0.104 | 0.067 | met |
+| logic_bench, logic_reset (RTL in Icarus) | 0, 0 | 0, 0 | | | | met |
+| flow_drc, flow_setup, flow_hold (routed sequencer, slow and fast corners, 5 % derate) | 0, 0 ns, 0 ns | 0, 6.96, 0.12 | | | | met |
+| sfdr124 (stretch), 124.0 MHz, model with the segment currents of 10 mismatch samples | at least 55 dBc | 61.83 to 63.47 | | | | met |
+| comp_benefit (stretch), model against the model without complementary sources | at least 8 dB | -0.048 | -0.034 | -0.045 | -0.037 | missed, printed |
 | dnl, code sweep, unmerged array with mismatch, worst of 10 samples | at most 0.5 LSB | (0.151) | (0.168) | (0.119) | (0.178) | open, outside CI |
 | inl, the same sweep, end-point fit | at most 1.0 LSB | (0.166) | (0.186) | (0.128) | (0.197) | open, outside CI |
-| model_agreement, model against transistors | at most 3 dB | | | | | open, no model |
-| logic_bench, logic_reset, flow_drc, flow_setup, flow_hold | 0, 0, 0, 0 ns, 0 ns | | | | | open, no sequencer |
-| sfdr124 and comp_benefit (stretch) | 55 dBc, 8 dB | | | | | no model |
 
-The dac_array configuration of that run ended `SIGNOFF PASS`, and the tolvex configuration `SIGNOFF OPEN` with only
-the rows of signoff/pending failing. The b4 fault was caught.
+The dac_array configuration of that run ended `SIGNOFF OPEN` with its planted fault as the only open item, and the
+tolvex configuration `SIGNOFF OPEN` with only dnl and inl, which run outside CI, failing. The b4 fault and the
+sequencer's skipped segment were caught. The fault with the complementary switches in phase was not caught by zout
+on the drawn array, which varies by 6.8 to 7.6 % with it (the fault's own
+runs at the four corners in the same CI run, extracted), under the specification's 15 %: at 50 MHz each output is dominated by about 0.72 pF
+of drain and wiring capacitance that no code moves (design failures, Complementary switches in phase, missed by zout).
 
-function_supplies and settling_supplies are project rows. AVDD and DVDD vary independently, while the locked corners
-pair them one way only. stress and startup are project rows too. The worst oxide voltage is on a test cascode in test
-mode (tpad at 3.36 V against vlo on its gate), and the bias has no amplifier and no self-biased loop, so start-up is
-shown by the ramp alone. The ideal record at the sfdr bench's fixed tone phase gives 61.32 dBc (ideal_dbc), so the
-transistor figures sit within 0.13 dB of quantisation.
+function_supplies, settling_supplies, stress, startup and zout_superposition are project rows. AVDD and DVDD vary
+independently, while the locked corners pair them one way only. The worst oxide voltage is on a test cascode in test
+mode, and the bias has no amplifier and no self-biased loop, so start-up is shown by the ramp alone.
+zout_superposition holds the zout bench's method, which simulates the 13 codes that give every segment, checks their
+sum at 31, 127, 159, 170, 223 and 255 and then simulates the codes where the sum puts each output's extremes, 20 codes
+in all at tt. The ideal record at the sfdr bench's fixed tone phase gives 61.32 dBc (ideal_dbc), so the transistor
+figures sit within 0.13 dB of quantisation.
 
-At slow_hot the step splits into 0.98 ns from the clk edge to the crossing of the t0 switch gates and 2.26 ns from
-there to 0.5 LSB, with a vsh droop of 19.8 mV (same CI run). The down step is the slower one, because the top
-cascodes' gates kick vbt, which its 39 pF of decoupling holds.
+The model agrees with the transistors within 0.11 dB at every corner, because the samples, taken 3.5 ns after each
+edge, sit at the quantisation floor in both. Without the complementary sources the same model reads 61.34 to
+61.37 dBc, so comp_gain_db is -0.03 to -0.05 dB against the stretch row's 8 dB. A top cascode without standing
+current turns off slowly, but at the sample instant its tail is a linear function of the code step, which makes no
+harmonic, and the output capacitance that a conducting cascode adds (c_main) is about 0.015 fF a unit at tt, so the
+sampled record barely sees it. With the complementary switches in phase (the planted fault, `signoff sim
+signoff/tolvex.toml sfdr --corner tt` on commit 3c94f35, and on a copy of it with the patch and with the load
+resistance read from both outputs, because that commit read it from outp, which the fault leaves empty at code 0;
+merged extraction of each drawing) the block simulations find no complementary current
+(I_m 301.4 uA for t0 against 251.2 uA and I_c 50.2 uA as built), model_dbc moves from 61.319 to 61.356 dBc and
+nocomp_dbc from 61.367 to 61.356 dBc, and the transistors read 61.274 dBc.
 
 The dnl and inl figures in brackets are the worst of the 10 fixed-seed samples that the rows name (seeds 1 to 10) at
 each corner, on the schematic of dac_array_mc. They come from the decks that `signoff sim signoff/tolvex.toml
-linearity_sweep --corner C --samples 10` writes for commit 975ef66: samples 1 to 4 ran under signoff sim, and samples
-5 to 10 ran the same decks through ngspice and the bench's post (python3 -m tolvex.linearity) after the CI run. A run
-takes 17 to 21 minutes with eight side by side on 8 cores, so the 40 runs do not fit CI and the rows stay open in
-signoff/pending. All 40 runs measured every code with no step failure. The worst dnl is 0.178 LSB (fast_cold, sample
-4, at code 160) and the worst inl 0.197 LSB (fast_cold, sample 3, at code 102), against 0.5 and 1.0.
+linearity_sweep --corner C --samples 10` wrote for commit 975ef66: samples 1 to 4 ran under signoff sim, and samples
+5 to 10 ran the same decks through ngspice and the bench's post (python3 -m tolvex.linearity) after that commit's CI
+run. A run takes 17 to 21 minutes with eight side by side on 8 cores, so the 40 runs do not fit CI and the rows stay
+open in signoff/pending. All 40 runs measured every code with no step failure. The worst dnl is 0.178 LSB
+(fast_cold, sample 4, at code 160) and the worst inl 0.197 LSB (fast_cold, sample 3, at code 102), against 0.5 and
+1.0.
+
+At slow_hot the step splits into 0.98 ns from the clk edge to the crossing of the t0 switch gates and 2.26 ns from
+there to 0.5 LSB, with a vsh droop of 19.8 mV (CI run of 975ef66). The down step is the slower one, because the top
+cascodes' gates kick vbt, which its 39 pF of decoupling holds.
 
 ## The drawn array
 
@@ -96,6 +122,47 @@ the vss network does to dnl. Its extraction has run (19 CPU minutes, 63,409 resi
 sweep has not, because the array's DC sweep still falls back on gmin stepping at many codes, nodesets on every node
 of the array included (signoff/pending).
 
+## The model
+
+model/tolvex_model.sv is a timed real-number model in SystemVerilog, simulated in Icarus. Each segment steers its main
+current I_m and its complementary current I_c at its own switching instant, clock edge plus delay_on or delay_off,
+with a linear transition. Branch P takes I_m s + I_c (1 - s) and branch N the rest, where s is the share of the main
+current on P. Each branch node holds a voltage v_b with capacitance C_b, which follows the branch current from none
+(cbranch_off) up to the complementary current (cbranch), and its top cascode carries
+i = n i_spec ln(1 + exp((v_0 - v_b) / s_v))^2 for n units, so C_b dv_b/dt = i(v_b) - i_in. Each output is a parallel R
+and C: 200 ohm of load to AVDD, the 0.5 pF next stage and the array's own c_fix, plus c_main and g_main for every unit
+that conducts main current into it, so the output impedance follows the code where the complementary sources are
+missing. The nodes advance in exponential steps of 40 ps, exact for the node linearised over a step. The vsh rail is
+left out, because the model agrees with the transistors within 0.1 dB without it.
+
+After its transistor transient the sfdr command runs the block simulations that give every parameter at the same
+corner, through the netlist that signoff hands it (tolvex/characterize.py):
+
+| Simulation | Parameters |
+|---|---|
+| operating point of the bias block alone | vbn, vbc, vbt, vlo, vsh and vsl, which hold the array's gates and biases in the decks below |
+| the array with its loads at codes 0, 1, 2, 4, 8, 16 and 32 to 224 in steps of 32 | each segment's I_m and I_c, from the current each added segment moves between the outputs and the split of the two at code 0; the load resistance |
+| current injected into b4's branch node P at its main current, 14 points down to 0.5 % of it | i_spec, v_0 and s_v, fitted to the top cascode's current against its gate-source voltage |
+| ac at 1 GHz into b4's branch node P at main, complementary and almost no current | cbranch and cbranch_off |
+| ac at 50 MHz into each output, loads removed, at codes 0 and 255 | c_fix, c_main and g_main |
+| the whole converter through a full-scale step up and down | each segment's delay from the clk pin's 50 % crossing to its switch gates' crossing, both ways, and its transition (twice the 25 to 75 % time of the gate difference) |
+
+The model then replays the bench's own codes with the clock edges and sample instants that the transistor transient
+gave, once as built and once with the complementary sources removed (comp = 0). The command refuses a record whose
+ideal SFDR differs from ideal_dbc. The model bench (tolvex/sfdr124.py) takes the segment currents of each mismatch
+sample from dac_array_mc, every unit its own instance, and plays a 124.0 MHz tone, 127 cycles over 256 samples, on the
+bench's clock.
+
+## The sequencer
+
+While ten is high the sequencer steps one slot a tclk rising edge: slot 2k is all off and slot 2k + 1 selects segment k,
+from t0 to b0, and after slot 23 everything stays off until ten falls. ten low clears the slot count on the next tclk
+edge, and trst_n clears it at once. tsel is its register ANDed with ten, so tsel is zero whenever ten is low, whatever
+the registers powered up in. The bench logic runs benches/logic/sequencer_tb.sv, which checks slot by slot the pad
+current that the model draws, and benches/logic/reset_tb.sv, which fails on any unknown output after reset and with
+trst_n never asserted, tclk idle and ten low. The bench flow takes the sequencer through the kit's stock OpenROAD flow
+(flow/) and times the routed block one corner at a time, with the slow and fast Liberty and a 5 % derate.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). `make test` runs
@@ -113,8 +180,10 @@ list of rows, cells and faults not met or not built yet, each with its reason. C
 | outp, outn | output | AVDD | current outputs, each with 200 ohm rppd to AVDD inside the IP |
 | iref | input | AVDD | 100 uA reference current, sourced into the pin from AVDD |
 | tpad | inout | AVDD | test pad, held by the tester at mid-scale (AVDD - 0.24 V) |
+| tclk | input | DVDD | tester clock of the sequencer, 50 MHz at most |
+| trst_n | input | DVDD | sequencer reset, asynchronous, active low |
 | ten | input | DVDD | test enable with an on-chip pull-down, forces code 0 and transparent latches |
-| tsel0 to tsel11 | input | DVDD | segment select in test mode, driven by the sequencer once it exists |
+| tsel0 to tsel11 | internal | DVDD | segment select in test mode, from the sequencer to the test mux; pins of the transistor top |
 | avdd, dvdd, vss | supply | | 3.0 to 3.6 V and 1.08 to 1.32 V, independently, one ground |
 
 Data is launched on the falling edge of clk and may change exactly at that edge. The decoder delays it by a delay cell
@@ -131,25 +200,31 @@ times are close to CPU time. They are a recorded benchmark, not a timed test.
 
 | Bench | One run at tt | Runs in CI | Target |
 |---|---|---|---|
-| function, 64 periods | 4.9 min | 4, its supply pairs 4, and the b4 fault at tt | 4 min |
-| step | 2.2 min | 4 and its supply pairs 4 | 1 to 3 min |
-| zout, 256 codes | 10.3 min | 4 | 2 min |
-| testmux | 2.3 min | 4 | 1 to 3 min |
-| sfdr, 132 periods | 9.5 min | 4 | 8 min |
-| stress, function and test-mode runs | 3.6 min (fast_cold, its only corner) | 1 | 1 to 3 min |
+| function, 64 periods | 5.3 min | 4, its supply pairs 4, and the b4 fault at tt | 4 min |
+| step | 3.0 min | 4 and its supply pairs 4 | 1 to 3 min |
+| zout, the 13 basis codes, 6 check codes and the extreme codes (20 at tt) | 1.7 min | 4 | 2 min |
+| testmux, the sequencer's RTL through d_cosim | 3.6 min | 4 | 1 to 3 min |
+| sfdr, 132 periods, then the block simulations and the model | 12.6 min (11.7 transistor transient, 0.9 block simulations and two model runs) | 4 | 8 min |
+| model, one mismatch sample (block simulations on dac_array_mc and the merged array, then the model over 260 periods) | 1.5 min | 10 | 15 min with logic and flow |
+| logic, both Icarus benches | under 1 s | 1 | |
+| flow, the sequencer through OpenROAD and its timing at two corners | 2.2 min | 1 | |
+| stress, function and test-mode runs | 5.0 min (fast_cold, its only corner) | 1 | 1 to 3 min |
 | powerup | 0.7 min | 4 | 1 to 3 min |
-| linearity_sweep, one sample | 17 to 21 min with eight side by side on 8 cores (25,500 to 31,400 iterations, `signoff sim signoff/tolvex.toml linearity_sweep --samples 10`, schematic) | none, outside CI | 2 min |
-| dac_array: DRC, LVS in both views, extraction, zout on the drawn array | DRC 118 s, LVS 33 s, extraction 33 s, zout 85 s for the four corners, 0.9 min a run (signoff's times in the CI run) | 1, zout 4 | 10 min |
+| linearity_sweep, one sample | 17 to 21 min with eight side by side on 8 cores (25,500 to 31,400 iterations, `signoff sim signoff/tolvex.toml linearity_sweep --samples 10` on 975ef66, schematic) | none, outside CI | 2 min |
+| dac_array: DRC, LVS in both views, extraction, zout on the drawn array | DRC 168 s, LVS 49 s, extraction 49 s, zout 113 s for the four corners (signoff's times in the CI run) | 1, zout 4 | 10 min |
+| faults | b4 4.7 min (redrawn array and function_typ at tt), skipped segment under 1 s, open strap 0.7 min, complementary switches in phase 2.5 min (redrawn array and zout at four corners) | 4 | 15 min |
 
-The whole CI run took 1,630 s on 8 cores (`.ci/run` in a fresh clone of 975ef66), with 156 minutes of user CPU time, so
-on 2 cores it would take about 80 minutes against the 120 that CI allows. The tolvex specification rows took 1,290 s
-of it and its fault 306 s, and the dac_array configuration ran beside them. zout still steps gmin at every code,
-because ngspice clears the previous solution between analyses and Newton cannot settle the decoder's logic stages
-from another code's state, and function and sfdr are long transients of the whole converter whose steps are held at
-100 ps by the settling tails that their samples read. The linearity sweep spends about 108 Newton iterations a code
-and would need about 4 CPU hours for its 40 runs even at the floor of the method, so it stays outside CI. The design
-failures (Operating points of the zout bench, Time steps of the transient benches, Test-mode slots read as a plain
-mean, DC sweep convergence) record what was tried, and signoff/pending keeps the cost open.
+The whole CI run took 1,581 s on 8 cores (`.ci/run` in a fresh clone of 916f911 with nothing else running), with 158
+minutes of user CPU time, so on 2 cores it would take about 85 minutes against the 120 that CI allows. The tolvex
+specification rows took 1,241 s of it and its faults 285 s, and the dac_array configuration ran beside them. Two
+earlier runs of nearly the same tree, f15c029 and 3fae29c, took 1,901 and 1,922 s (165 and 169 CPU minutes) while
+other simulations shared the machine. sfdr, function, stress and testmux still miss their own targets: function and
+sfdr are long transients of the whole converter whose steps are held at 100 ps by the settling tails that their
+samples read, and the stress bench's test-mode run takes 1.8 times its former iterations since the sequencer's
+bridges joined it (design failures, Stress reading low with the sequencer). The linearity sweep spends about 108
+Newton iterations a code and would need about 4 CPU hours for its 40 runs even at the floor of the method, so it
+stays outside CI. The design failures (Operating points of the zout bench, Time steps of the transient benches, DC
+sweep convergence, CI over its budget) record what was tried, and signoff/pending keeps the cost open.
 
 ## Layout of the repository
 
@@ -158,14 +233,19 @@ mean, DC sweep convergence) record what was tried, and signoff/pending keeps the
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device; tolvex_top assembles them |
 | benches/ | ngspice decks of the specification rows; benches/blocks/ holds the block benches |
 | benches/stimulus/ | code records and data sources, generated by `python3 -m tolvex.stimulus` |
-| tolvex/ | measurement code (spectrum, linearity, settling, function, test mux, output impedance, oxide stress) and the command benches sfdr, testmux and stress |
-| tests/ | unit tests of the measurement code; tests/faults/ holds the planted faults |
+| tolvex/ | measurement code (spectrum, linearity, settling, function, test mux, output impedance, oxide stress), the model's block simulations (characterize) and runner, and the command benches sfdr, sfdr124 (bench model), testmux, stress, logic and flow |
+| benches/logic/ | the sequencer's self-checking testbench around the model and its reset test (Icarus) |
+| rtl/ | the sequencer |
+| model/ | the real-number model of the converter and the harness that replays a record through it |
+| flow/ | the sequencer through the kit's OpenROAD flow: configuration, constraints, hooks and per-corner timing |
+| tests/ | unit tests of the measurement, model and bench code; tests/faults/ holds the planted faults |
 | tools/array_mc.py | generator of cells/dac_array_mc.spice |
 | tools/draw_array.py | the drawing of the unit array, both views, and its plot in doc/ |
 | tools/merge_extracted.py | merges the parallel fingers of the unmerged extraction into the merged view |
+| tools/datasheet.py | the datasheet's plots and table of characteristics from one signoff run |
 | tools/view_config.py | writes the configurations of make rc-extraction: the resistance extraction of dac_array_mc, and a copy of the tolvex configuration that simulates a given extraction of it |
 | signoff/ | the sign-off configurations (tolvex for the converter, dac_array for the drawn array), the locked limits and the pending list |
-| doc/ | the design review table, the design failures met, the crossed corners and the layout plot |
+| doc/ | the datasheet (doc/datasheet.md, its plots and table in doc/datasheet/), the design review table, the design failures met, the crossed corners and the layout plot |
 
 ## Use
 
@@ -178,7 +258,10 @@ mean, DC sweep convergence) record what was tried, and signoff/pending keeps the
 | `make linearity` | the stepped code sweep of the unmerged array with mismatch, 100 samples at tt unless LINEARITY_SAMPLES (2 or more, as signoff sim refuses 1) and LINEARITY_CORNER say otherwise (17 to 21 minutes a sample with eight side by side on 8 cores) |
 | `make rc-extraction` | the unmerged array extracted with resistance, and the array's own code sweep at slow_cold on it and on the capacitance-only view |
 | `make layout-png` | the layout plot in doc/ |
+| `make flow` | the sequencer through the kit's OpenROAD flow into build/flow, timed at the slow and fast corners with a 5 % derate |
+| `make datasheet` | the datasheet's plots and its table of characteristics in doc/datasheet, from the signoff run in DATASHEET_RUN (build/signoff/tolvex) and the sweep in DATASHEET_LINEARITY (build/linearity, empty to leave its plot out) |
 
-The tools come with the design machine: ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT,
-KLayout's Python module (in $PYTHON_EXE), Magic and netgen, and signoff. Python 3 with NumPy runs the measurement code,
-and pytest its tests.
+The tools come with the design machine: ngspice 45 with the kit's OSDI models and d_cosim, the IHP SG13G2 kit under
+$PDK_ROOT, KLayout's Python module (in $PYTHON_EXE), Magic and netgen, Icarus Verilog, Yosys and OpenROAD with the
+kit's OpenROAD-flow-scripts in $FLOW_HOME, and signoff. Python 3 with NumPy runs the measurement code, pytest its
+tests, and matplotlib the datasheet's plots.
