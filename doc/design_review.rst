@@ -167,9 +167,12 @@ the case is not closed yet.
        decoder's logic stages from another code's state, so each code still
        steps gmin, now with a factor of 5 (157 iterations a code instead of
        337). The drawn array's own zout bench starts every node from
-       nodesets and takes 7 to 9 iterations a code.
-     - row zout, the cost table
-     - yes, open
+       nodesets and takes 7 to 9 iterations a code. The converter's zout
+       bench now simulates the 13 codes that give every segment, six check
+       codes and the codes where their sum puts each output's extremes, 20
+       codes at tt in 1.7 minutes (CI run of 916f911).
+     - rows zout and zout_superposition, the cost table
+     - yes
    * - 16
      - dac_array_mc gives every unit its own internal nodes, while the
        specification and the drawing share them within a segment.
