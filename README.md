@@ -136,13 +136,14 @@ missing. The nodes advance in exponential steps of 40 ps, exact for the node lin
 left out, because the model agrees with the transistors within 0.1 dB without it.
 
 After its transistor transient the sfdr command runs the block simulations that give every parameter at the same
-corner, through the netlist that signoff hands it (tolvex/characterize.py):
+corner, through the netlist that signoff hands it (tolvex/characterize.py). The array decks hold the array's gates and
+biases at the bias block's own levels and start every operating point from the array's solution at code 0:
 
 | Simulation | Parameters |
 |---|---|
 | operating point of the bias block alone | vbn, vbc, vbt, vlo, vsh and vsl, which hold the array's gates and biases in the decks below |
 | the array with its loads at codes 0, 1, 2, 4, 8, 16 and 32 to 224 in steps of 32 | each segment's I_m and I_c, from the current each added segment moves between the outputs and the split of the two at code 0; the load resistance |
-| current injected into b4's branch node P at its main current, 14 points down to 0.5 % of it | i_spec, v_0 and s_v, fitted to the top cascode's current against its gate-source voltage |
+| current injected into b4's branch node P at its main current, swept in 200 steps until 0.2 % of it is left | i_spec, v_0 and s_v, fitted to the top cascode's current against its gate-source voltage |
 | ac at 1 GHz into b4's branch node P at main, complementary and almost no current | cbranch and cbranch_off |
 | ac at 50 MHz into each output, loads removed, at codes 0 and 255 | c_fix, c_main and g_main |
 | the whole converter through a full-scale step up and down | each segment's delay from the clk pin's 50 % crossing to its switch gates' crossing, both ways, and its transition (twice the 25 to 75 % time of the gate difference) |
