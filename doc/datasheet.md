@@ -131,7 +131,7 @@ DNL is 0.178 LSB and the worst INL 0.197 LSB, both at fast_cold. The plot shows 
 
 Data is launched on the falling edge of clk and may change exactly at that edge. The decoder delays it ahead of the
 latches, so that it reaches them only after their clock has fallen there. The data must be stable from 0.9 ns before
-each rising edge of clk until that edge's falling edge.
+each rising edge of clk until the falling edge that follows it.
 
 | Parameter | Min | Unit | Run |
 |---|---|---|---|
@@ -192,7 +192,10 @@ model/tolvex_model.sv is a timed real-number model of the converter for Icarus. 
 complementary current at its own switching instant into two branch nodes, each a voltage state with its capacitance
 and its top cascode's current-dependent characteristic, and each output is a parallel R and C whose capacitance and
 conductance follow the number of units that conduct main current into it. Every parameter comes from block
-simulations at the corner in hand (README, The model). On the sfdr bench's own codes and sample instants it gives
+simulations at the corner in hand: the bias block's levels, the array's segment currents at the codes that give each
+segment, the top cascode's characteristic and branch capacitance from a current injected into a branch node, the
+outputs' admittance, and each segment's switching delay and transition from a full-scale step of the whole converter.
+On the sfdr bench's own codes and sample instants it gives
 61.30 to 61.32 dBc, within 0.11 dB of the transistors at every corner.
 
 Without the complementary sources the same model gives 61.34 to 61.37 dBc, so the comparison shows no benefit in
