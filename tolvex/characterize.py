@@ -302,23 +302,10 @@ def transient_deck(environment):
 
 
 def read_rows(path, columns):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
+    """{first word: the numbers after it} from rows of a name and the given number of columns."""
     rows = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != columns + 1:
-            raise MeasurementError(f"{path}: a row of {len(words)} words where {columns + 1} were expected")
-        try:
-            values = [float(word) for word in words[1:]]
-        except ValueError as error:
-            raise MeasurementError(f"{path}: {error}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}: a value that is not finite")
-        rows[words[0]] = values
+    for words in _rows(path, columns + 1, first=1):
+        rows[words[0]] = [float(word) for word in words[1:]]
     return rows
 
 
@@ -486,6 +473,12 @@ def characterize(environment, folder, weights_cell="dac_array"):
 
 def read_rows_ordered(path, columns):
     """Rows of numbers in file order, each with the given number of columns."""
+    for words in _rows(path, columns):
+        yield [float(word) for word in words]
+
+
+def _rows(path, columns, first=0):
+    """The rows of a file as words, each row the given number of them and from the first on finite numbers."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
@@ -496,10 +489,12 @@ def read_rows_ordered(path, columns):
         if len(words) != columns:
             raise MeasurementError(f"{path}: a row of {len(words)} words where {columns} were expected")
         try:
-            values = [float(word) for word in words]
+            values = [float(word) for word in words[first:]]
         except ValueError as error:
             raise MeasurementError(f"{path}: {error}") from None
-        yield values
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path}: a value that is not finite")
+        yield words
 
 
 def write_parameters(parameters, path, comp=True):

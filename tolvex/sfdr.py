@@ -43,10 +43,10 @@ quit
 """
 
 
-def tone_record(phase):
+def tone_record(phase, cycles=CYCLES, length=LENGTH):
     """WARM_UP periods of the tone's tail, then one whole record."""
-    record = tone_codes(CYCLES, LENGTH, phase)
-    return [int(record[(index - WARM_UP) % LENGTH]) for index in range(WARM_UP + LENGTH)]
+    record = tone_codes(cycles, length, phase)
+    return [int(record[(index - WARM_UP) % length]) for index in range(WARM_UP + length)]
 
 
 def deck(codes, environment):

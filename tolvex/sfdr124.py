@@ -6,8 +6,8 @@ import numpy as np
 
 from . import characterize, model, run, stimulus
 from .function import SAMPLE_DELAY
-from .sfdr import IDEAL_TARGET, WARM_UP, check_ideal_record, model_samples
-from .spectrum import best_phase, sfdr_dbc, tone_codes
+from .sfdr import IDEAL_TARGET, WARM_UP, check_ideal_record, model_samples, tone_record
+from .spectrum import best_phase, sfdr_dbc
 from .spice import bench_folder
 
 CYCLES = 127
@@ -18,8 +18,7 @@ def main():
     environment = os.environ
     folder = bench_folder(environment)
     phase, ideal = best_phase(CYCLES, LENGTH, IDEAL_TARGET)
-    record = tone_codes(CYCLES, LENGTH, phase)
-    codes = [int(record[(index - WARM_UP) % LENGTH]) for index in range(WARM_UP + LENGTH)]
+    codes = tone_record(phase, CYCLES, LENGTH)
 
     # every unit of the unmerged array carries its own mismatch, so its segment currents do too
     parameters = characterize.characterize(environment, folder, weights_cell="dac_array_mc")
