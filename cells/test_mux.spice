@@ -36,7 +36,8 @@ XWGT gt vss cparasitic c=20f
 
 * Every mode change pulls a gn or gt line from vbt down onto vlo. While vlo recovers, the
 * gate-drain overlap of the off test cascodes and dummies carries its slope into tpad.
-* The figures come from the testmux_dc bench at tt, merged extraction, with and without XCVLO.
+* The figures come from the testmux_dc bench at tt, merged extraction, with and without XCVLO,
+* in its order: b0 selected first, from settled rails.
 XCVLO vlo vss cap_cmim w=72u l=72u $ 7.8 pF, b0's pad current ends a slot 0.13 % from settled, 1.4 % without
 
 XS0 tsel0 gn0 gt0 vbt vlo dvdd vss test_mux_slice

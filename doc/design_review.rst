@@ -420,3 +420,10 @@ the case is not closed yet.
      - the datasheet regenerated from CI
      - yes
 
+   * - 42
+     - The datasheet gave 0.1 % pad readings at 50 MHz tclk; vlo and vbt
+       recover for longer than a slot, so b0 read alone fails 1 %.
+     - medium
+     - Datasheet corrected: hold tclk for settled readings.
+     - testmux, testmux_dc
+     - yes

@@ -182,10 +182,13 @@ Procedure:
    current between the two.
 5. Lower ten to return to normal mode. tsel is low whenever ten is low.
 
-The pad current of each segment lies within 0.09 to 0.11 % of its normal-mode current over the corners, with the
-sequencer's RTL stepping the slots inside the transistor simulation. A segment enters or leaves test mode within
-5.3 ns of its tsel edge at every corner (pad current within 1 % of the segment's current, testmux_dc), well inside the
-20 ns slot of the 50 MHz tester clock.
+With the sequencer's RTL stepping the slots inside the transistor simulation, the pad current of each segment, less
+that of the all-off slot before it, lies within 0.09 to 0.11 % of the segment's TN current in that all-off slot over
+the corners. Selected alone from settled bias lines, b0 and t0 enter and leave test mode within 5.3 ns of their tsel
+edges at every corner (testmux_dc). In the sequencer's order each mode change leaves vlo and vbt recovering for longer
+than a 20 ns slot, so at a tclk of 50 MHz the readings of step 4 are not settled, and b0's pad current read alone
+against its normal-mode current fails the 1 % limit. Where settled readings are needed, hold tclk between edges until
+they settle.
 
 ## Power
 
