@@ -419,7 +419,6 @@ the case is not closed yet.
        run of the final circuit.
      - the datasheet regenerated from CI
      - yes
-
    * - 42
      - The datasheet gave 0.1 % pad readings at 50 MHz tclk; vlo and vbt
        recover for longer than a slot, so b0 read alone fails 1 %.
